@@ -1,0 +1,61 @@
+# ============================================================================
+# Makefile  netlists, benches and checks for lagstep-lna
+# ============================================================================
+
+PDK        := ihp-sg13g2
+PDK_ROOT   ?= /opt/pdk
+XSCHEMRC   := xschem/xschemrc
+NETLIST    := build/netlist
+CELLS      := lna_core lna_bias lna_gsel lna_decap lna
+SHELL      := bash
+
+export PDK PDK_ROOT
+
+.PHONY: netlist typ check clean
+
+# ----------------------------------------------------------------------------
+# Netlists
+# ----------------------------------------------------------------------------
+netlist: $(CELLS:%=$(NETLIST)/%.spice)
+
+$(NETLIST)/%.spice: xschem/%.sch $(wildcard xschem/*.sym)
+	@mkdir -p $(NETLIST) $(HOME)/.xschem
+	@xschem -n -s -q -x --rcfile $(XSCHEMRC) \
+	  --tcl 'set top_is_subckt 1; set undo_type memory' \
+	  -o $(abspath $(NETLIST)) $<
+	@test -s $@ || { echo "netlist: $@ not written"; exit 1; }
+
+clean:
+	rm -rf build
+
+# ----------------------------------------------------------------------------
+# Benches at typ
+# ----------------------------------------------------------------------------
+# sp, op and gsel always run both ranges, because the step, the cascode
+# shift and the two edges need them. RANGE picks the range of the others.
+BENCHES    := sp noise op gsel function p1db
+ONE_RANGE  := noise function p1db
+GSEL_high  := 1
+GSEL_low   := 0
+
+typ: netlist
+	@for bench in $(BENCHES); do \
+	  at=""; \
+	  case " $(ONE_RANGE) " in *" $$bench "*) \
+	    [ -n "$(GSEL_$(RANGE))" ] && at="--at gsel=$(GSEL_$(RANGE))";; esac; \
+	  signoff sim signoff/lna.toml $$bench --corner typ $$at || exit 1; \
+	done
+
+# ----------------------------------------------------------------------------
+# Checks
+# ----------------------------------------------------------------------------
+CONFIGS    := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
+
+check: netlist
+	python3 -m pytest -q tests
+	@for config in $(CONFIGS); do \
+	  signoff run $$config | tee build/signoff-$$(basename $$config .toml).log; \
+	  status=$${PIPESTATUS[0]}; \
+	  tail -n 1 build/signoff-$$(basename $$config .toml).log | grep -q '^SIGNOFF FAIL' && exit 1; \
+	  [ $$status -eq 0 ] || exit $$status; \
+	done

@@ -1,0 +1,60 @@
+* ============================================================================
+* common.spice  surroundings shared by every bench
+* ============================================================================
+.include build/netlist/lna.spice
+
+* Nodes rfp and rfn are the board side of the off-chip Lg. Each bench drives
+* them from its own source or port.
+
+.param lg     = 9.95n
+.param tramp  = 20n
+.param gsel   = 1
+.param gsel_t1 = 1
+.param gsel_t2 = 2
+
+* ----------------------------------------------------------------------------
+* Input match, off-chip Lg, bondwire and pad
+* ----------------------------------------------------------------------------
+XLgp   rfp  bwp  vss  ind_q l={lg} q=30
+XLgn   rfn  bwn  vss  ind_q l={lg} q=30
+Lbwp   bwp  bwp1 1n
+Rbwp   bwp1 padp 0.2
+Lbwn   bwn  bwn1 1n
+Rbwn   bwn1 padn 0.2
+XPadp  padp vdd  vss  rf_pad
+XPadn  padn vdd  vss  rf_pad
+
+* Zero-volt probes give the current into the IP's own input pins.
+Vpinp  padp inp  0
+Vpinn  padn inn  0
+
+* ----------------------------------------------------------------------------
+* Device under test and mixer load
+* ----------------------------------------------------------------------------
+XDut   inp inn outp outn gsel iref vdd vss lna
+XMix   outp outn vss mixer_load
+
+* ----------------------------------------------------------------------------
+* Supply through the bondwire
+* ----------------------------------------------------------------------------
+Vsup   vdd_board 0 dc {vdd} pwl(0 0 {tramp} {vdd})
+Lsup   vdd_board vdd_bond 1n
+Rsup   vdd_bond  vdd      0.2
+Vvss   vss 0 0
+
+* ----------------------------------------------------------------------------
+* Reference current
+* ----------------------------------------------------------------------------
+Iref   vdd iref dc 100u pwl(0 0 {tramp} 100u)
+Rref   vdd iref 1meg
+Cref   vdd iref 0.2p
+
+* ----------------------------------------------------------------------------
+* Gain select, 1 kohm source with 100 ps edges
+* ----------------------------------------------------------------------------
+* gsel holds its level unless gsel_t1 and gsel_t2 fall inside the run; at
+* each of them it steps to the other level.
+Vgsel  gsel_drv 0 dc {gsel*vdd}
++      pwl(0 0 {tramp} {gsel*vdd} {gsel_t1} {gsel*vdd} {gsel_t1+100p} {(1-gsel)*vdd}
++          {gsel_t2} {(1-gsel)*vdd} {gsel_t2+100p} {gsel*vdd})
+Rgsel  gsel_drv gsel 1k

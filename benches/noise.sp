@@ -1,0 +1,25 @@
+lna noise bench: noise figure at 2.45 GHz, high range
+
+* ============================================================================
+* noise.sp  noise figure bench
+* ============================================================================
+.include benches/common.spice
+.include benches/source.spice
+
+Vemf emfp 0 dc 0 ac 1
+
+* ----------------------------------------------------------------------------
+* Analyses
+* ----------------------------------------------------------------------------
+* KLU breaks .noise, so the sparse solver is kept.
+.options sparse
+.control
+set num_threads=1
+noise v(outp, outn) Vemf lin 1 2.45G 2.45G 1
+setplot noise1
+wrdata noise.txt inoise_spectrum
+
+* Contributions of each device, for the log
+print all
+.endc
+.end

@@ -1,0 +1,178 @@
+# ============================================================================
+# __main__.py  figures of one bench run, printed as name = value
+# ============================================================================
+import argparse
+import os
+import sys
+from pathlib import Path
+
+import numpy as np
+
+from . import compression, noise, settling, sparams, tone
+from .tables import MeasureError, read_vectors
+
+F0 = 2.45e9
+BAND = (2.40e9, 2.50e9)
+SOURCE_OHM = 100.0
+
+
+class Figures(list):
+    """Figures of one run, printed only once all of them are taken."""
+
+    def add(self, name, value, unit=""):
+        value = float(value)
+        if not np.isfinite(value):
+            raise MeasureError(f"{name} is not finite")
+        self.append((name, value, unit))
+
+    def print(self):
+        for name, value, unit in self:
+            suffix = f" {unit}" if unit else ""
+            print(f"{name} = {value:.6g}{suffix}")
+
+
+# ----------------------------------------------------------------------------
+# sp bench
+# ----------------------------------------------------------------------------
+def measure_sp(folder):
+    figures = Figures()
+    results = {}
+    for mode in ("high", "low"):
+        network = sparams.read_network(folder / f"sp_{mode}.txt")
+        differential, common = sparams.mixed_mode(network)
+        frequency = network.f
+        in_band = sparams.band(frequency, *BAND)
+
+        k, delta = sparams.rollett(differential)
+        k_common, delta_common = sparams.rollett(common)
+        sdd11 = sparams.db(differential.s[:, 0, 0])
+        gain_sp = sparams.at(frequency, sparams.open_voltage_gain(differential), F0)
+
+        ac_frequency, (gain, out_p, out_n, zin) = read_vectors(
+            folder / f"ac_{mode}.txt", 4, complex_values=True)
+        results[mode] = dict(ac_frequency=ac_frequency, gain=gain, out_p=out_p,
+                             out_n=out_n, zin=zin, gain_sp=gain_sp)
+
+        figures.add(f"sdd11_{mode}_db", np.max(sdd11[in_band]), "dB")
+        figures.add(f"k_min_{mode}", np.min(k))
+        figures.add(f"delta_max_{mode}", np.max(delta))
+        figures.add(f"k_common_min_{mode}", np.min(k_common))
+        figures.add(f"delta_common_max_{mode}", np.max(delta_common))
+        figures.add(f"gain_{mode}_db", sparams.db(sparams.at(ac_frequency, gain, F0)), "dB")
+        figures.add(f"gain_sp_{mode}_db", sparams.db(gain_sp), "dB")
+
+    high, low = results["high"], results["low"]
+    if not np.array_equal(high["ac_frequency"], low["ac_frequency"]):
+        raise MeasureError("ac runs of the two ranges on different frequencies")
+    frequency = high["ac_frequency"]
+    in_band = sparams.band(frequency, *BAND)
+    step = sparams.db(high["gain"][in_band]) - sparams.db(low["gain"][in_band])
+    figures.add("step_min_db", np.min(step), "dB")
+    figures.add("step_max_db", np.max(step), "dB")
+
+    gain_ac = sparams.db(sparams.at(frequency, high["gain"], F0))
+    figures.add("gain_sp_error_db", gain_ac - sparams.db(high["gain_sp"]), "dB")
+
+    # Halves compared with the negative side turned by 180 degrees
+    ratio = sparams.at(frequency, high["out_p"] / -high["out_n"], F0)
+    figures.add("gain_imbalance_db", sparams.db(ratio), "dB")
+    figures.add("phase_imbalance_deg", np.degrees(np.angle(ratio)), "deg")
+    figures.add("re_zin_ohm", np.real(sparams.at(frequency, high["zin"], F0)), "ohm")
+    return figures
+
+
+# ----------------------------------------------------------------------------
+# noise bench
+# ----------------------------------------------------------------------------
+def measure_noise(folder):
+    figures = Figures()
+    frequency, (inoise,) = read_vectors(folder / "noise.txt", 1)
+    value = sparams.at(frequency, inoise, F0)
+    figures.add("nf_high_db", noise.noise_figure_db(value, SOURCE_OHM), "dB")
+    return figures
+
+
+# ----------------------------------------------------------------------------
+# Transient benches
+# ----------------------------------------------------------------------------
+def measure_function(folder, window=20e-9):
+    figures = Figures()
+    time, (output, emf) = read_vectors(folder / "function.txt", 2)
+    start, stop = time[-1] - window, time[-1]
+    gain = abs(tone.phasor(time, output, F0, start, stop)) / abs(tone.phasor(time, emf, F0, start, stop))
+    figures.add("gain_high_db", 20.0 * np.log10(gain), "dB")
+    return figures
+
+
+def crossings(time, values):
+    """Times where a logic waveform crosses half its swing, either way."""
+    half = 0.5 * (np.max(values) + np.min(values))
+    above = values > half
+    index = np.flatnonzero(above[1:] != above[:-1])
+    share = (half - values[index]) / (values[index + 1] - values[index])
+    return time[index] + share * (time[index + 1] - time[index])
+
+
+def measure_gsel(folder):
+    figures = Figures()
+    time, (output, drive) = read_vectors(folder / "gsel.txt", 2)
+    edges = crossings(time, drive)
+    # The first crossing is the power-up ramp, which is not a gsel edge.
+    edges = edges[1:]
+    if edges.size != 2:
+        raise MeasureError(f"{edges.size} gsel edges found, expected 2")
+    worst, each = settling.worst_settle(time, output, F0, edges, time[-1])
+    figures.add("settle_low_ns", each[0] * 1e9, "ns")
+    figures.add("settle_high_ns", each[1] * 1e9, "ns")
+    figures.add("settle_ns", worst * 1e9, "ns")
+    return figures
+
+
+def measure_p1db(folder, window=2e-9):
+    figures = Figures()
+    time, (output, emf, amplitude) = read_vectors(folder / "p1db.txt", 3)
+    # Each step ends where the amplitude starts to move to the next one
+    moving = np.flatnonzero(np.abs(np.diff(amplitude)) > 1e-12)
+    if moving.size == 0:
+        raise MeasureError("input amplitude never steps")
+    starts = moving[np.insert(np.diff(moving) > 1, 0, True)]
+    ends = np.append(time[starts], time[-1])
+    steps = []
+    for end in ends:
+        start = end - window
+        level = abs(tone.phasor(time, emf, F0, start, end))
+        gain = abs(tone.phasor(time, output, F0, start, end)) / level
+        # Available power of the 100 ohm source; the differential EMF is 2 x emfp
+        power_w = (2.0 * level) ** 2 / (8.0 * SOURCE_OHM)
+        steps.append((10.0 * np.log10(power_w / 1e-3), 20.0 * np.log10(gain)))
+    steps = np.array(steps)
+    steps = steps[np.argsort(steps[:, 0])]
+    figures.add("p1db_low_dbm", compression.p1db(steps[:, 0], steps[:, 1]), "dBm")
+    return figures
+
+
+BENCHES = {
+    "sp": measure_sp,
+    "noise": measure_noise,
+    "function": measure_function,
+    "gsel": measure_gsel,
+    "p1db": measure_p1db,
+}
+
+
+def main(argv=None):
+    parser = argparse.ArgumentParser(prog="lagstep_lna")
+    parser.add_argument("bench", choices=sorted(BENCHES))
+    parser.add_argument("folder", nargs="?", default=os.environ.get("SIGNOFF_DIR", "."))
+    arguments = parser.parse_args(argv)
+    try:
+        figures = BENCHES[arguments.bench](Path(arguments.folder))
+    except MeasureError as error:
+        print(f"lagstep_lna {arguments.bench}: {error}", file=sys.stderr)
+        return 1
+    figures.print()
+    return 0
+
+
+if __name__ == "__main__":
+    sys.exit(main())

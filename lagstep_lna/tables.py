@@ -1,0 +1,60 @@
+# ============================================================================
+# tables.py  reader for ngspice wrdata tables
+# ============================================================================
+import math
+from pathlib import Path
+
+import numpy as np
+
+
+class MeasureError(Exception):
+    """An input that cannot give a figure."""
+
+
+def read_table(path, columns):
+    """Rows of a wrdata file as a float array with the given column count."""
+    path = Path(path)
+    if not path.is_file():
+        raise MeasureError(f"{path}: missing")
+
+    rows = []
+    with path.open() as handle:
+        for number, line in enumerate(handle, start=1):
+            fields = line.split()
+            if not fields:
+                continue
+            if len(fields) != columns:
+                raise MeasureError(f"{path}:{number}: {len(fields)} fields, expected {columns}")
+            try:
+                values = [float(field) for field in fields]
+            except ValueError:
+                raise MeasureError(f"{path}:{number}: not a number") from None
+            if not all(math.isfinite(value) for value in values):
+                raise MeasureError(f"{path}:{number}: not finite")
+            rows.append(values)
+
+    if not rows:
+        raise MeasureError(f"{path}: empty")
+    return np.array(rows)
+
+
+def read_vectors(path, count, complex_values=False):
+    """Scale and vectors from a wrdata file of count vectors on one scale.
+
+    wrdata repeats the scale before every vector, and writes a complex
+    vector as its real and imaginary parts.
+    """
+    width = 3 if complex_values else 2
+    table = read_table(path, count * width)
+    scale = table[:, 0]
+    for index in range(1, count):
+        if not np.allclose(table[:, index * width], scale, rtol=1e-9, atol=0.0):
+            raise MeasureError(f"{path}: vectors on different scales")
+
+    if complex_values:
+        vectors = [table[:, index * 3 + 1] + 1j * table[:, index * 3 + 2] for index in range(count)]
+    else:
+        vectors = [table[:, index * 2 + 1] for index in range(count)]
+    if np.any(np.diff(scale) <= 0):
+        raise MeasureError(f"{path}: scale not increasing")
+    return scale, vectors

@@ -1,0 +1,21 @@
+v {xschem version=3.4.7 file_version=1.2}
+G {}
+K {type=primitive
+format="@spiceprefix@name @pinlist ind_q l=@l q=@q"
+template="name=L1 l=1n q=10 spiceprefix=X"
+}
+V {}
+S {}
+E {}
+L 4 0 -30 0 -20 {}
+L 4 0 20 0 30 {}
+A 4 0 -15 5 270 180 {}
+A 4 0 -5 5 270 180 {}
+A 4 0 5 5 270 180 {}
+A 4 0 15 5 270 180 {}
+L 4 -10 0 -20 0 {}
+B 5 -2.5 -32.5 2.5 -27.5 {name=a dir=inout}
+B 5 -2.5 27.5 2.5 32.5 {name=b dir=inout}
+B 5 -22.5 -2.5 -17.5 2.5 {name=sub dir=inout}
+T {@name} 10 -25 0 0 0.2 0.2 {}
+T {l=@l q=@q} 10 5 0 0 0.2 0.2 {}

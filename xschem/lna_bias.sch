@@ -1,0 +1,181 @@
+v {xschem version=3.4.7 file_version=1.2}
+G {}
+K {}
+V {}
+S {}
+E {}
+T {==========================================================================
+lna_bias.sch  cascode-mirror bias for M1 and the cascodes
+==========================================================================} 0 -800 0 0 0.4 0.4 {}
+
+T {Ports} 0 -600 0 0 0.3 0.3 {}
+C {devices/ipin.sym} 20 -540 0 0 {name=p1 lab=iref}
+C {devices/opin.sym} 0 -510 0 0 {name=p2 lab=vbias}
+C {devices/opin.sym} 0 -480 0 0 {name=p3 lab=vcas}
+C {devices/iopin.sym} 0 -450 0 0 {name=p4 lab=vdd}
+C {devices/iopin.sym} 0 -420 0 0 {name=p5 lab=vss}
+
+T {Replica ratio 1:35, 100 uA to 3.5 mA per side
+MBR   M1       160u/0.13u   /35    4.57u
+MCR   M2 + M4  192u/0.26u   /25.6  7.50u
+MDR   M2 + M4  192u/0.26u   /140   1.37u
+MCR is 1.37 times its scaled width because it runs at the edge of saturation
+with 0.2 V across it. At the scaled width cr sits 30 mV below the core cascode
+node and the core current reads 2.6% high.
+For a core current I1 per side, read I1/100 uA for 35.
+A new M1 width W1 sets MBR to W1/35, with the core finger width, and MNB stays MBR/4.
+A new cascode on-width Wc sets MCR to 1.37 Wc/35 and MDR to Wc/140.} 400 -700 0 0 0.25 0.25 {}
+
+T {Reference mirror} 0 -260 0 0 0.3 0.3 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 100 -100 0 0 {name=MCR l=0.26u w=7.5u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {devices/lab_pin.sym} 120 -130 0 1 {name=l1 lab=iref}
+C {devices/lab_pin.sym} 80 -100 0 0 {name=l2 lab=vcas}
+C {devices/lab_pin.sym} 120 -70 0 1 {name=l3 lab=cr}
+C {devices/lab_pin.sym} 120 -100 0 1 {name=l4 lab=vss}
+T {tracks M2 + M4, drawn wide to hold cr on the core node} 140 -180 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_rf_nmos.sym} 100 100 0 0 {name=MBR l=0.13u w=4.57u ng=1 m=1 rfmode=1 model=sg13_lv_nmos lvs_model=rfnmos spiceprefix=X}
+C {devices/lab_pin.sym} 120 70 0 1 {name=l5 lab=cr}
+C {devices/lab_pin.sym} 80 100 0 0 {name=l6 lab=iref}
+C {devices/lab_pin.sym} 120 130 0 1 {name=l7 lab=vss}
+C {devices/lab_pin.sym} 120 100 0 1 {name=l8 lab=vss}
+T {M1 /35, 100 uA sets 3.5 mA} 140 150 0 0 0.2 0.2 {}
+C {sg13g2_pr/rppd.sym} 400 -100 0 0 {name=RF w=0.5e-6 l=2e-6 model=rppd body=vss spiceprefix=X b=0 m=1}
+C {devices/lab_pin.sym} 400 -130 0 1 {name=l9 lab=iref}
+C {devices/lab_pin.sym} 400 -70 0 1 {name=l10 lab=vbias}
+T {1.2 kohm, low so that vbias starts fast} 420 -180 0 0 0.2 0.2 {}
+C {sg13g2_pr/cap_cmim.sym} 400 100 0 0 {name=CB model=cap_cmim w=36e-6 l=36e-6 m=1 spiceprefix=X}
+C {devices/lab_pin.sym} 400 70 0 1 {name=l11 lab=vbias}
+C {devices/lab_pin.sym} 400 130 0 1 {name=l12 lab=vss}
+T {2 pF, a larger decap slows start-up} 420 150 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_rf_nmos.sym} 700 100 0 0 {name=MNB l=0.13u w=1.14u ng=1 m=1 rfmode=1 model=sg13_lv_nmos lvs_model=rfnmos spiceprefix=X}
+C {devices/lab_pin.sym} 720 70 0 1 {name=l13 lab=pb}
+C {devices/lab_pin.sym} 680 100 0 0 {name=l14 lab=iref}
+C {devices/lab_pin.sym} 720 130 0 1 {name=l15 lab=vss}
+C {devices/lab_pin.sym} 720 100 0 1 {name=l16 lab=vss}
+T {MBR /4, 25 uA into the PMOS mirror} 740 150 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} 700 -100 0 0 {name=MPB l=0.5u w=20u ng=4 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {devices/lab_pin.sym} 720 -130 0 1 {name=l17 lab=vdd}
+C {devices/lab_pin.sym} 680 -100 0 0 {name=l18 lab=pb}
+C {devices/lab_pin.sym} 720 -70 0 1 {name=l19 lab=pb}
+C {devices/lab_pin.sym} 720 -100 0 1 {name=l20 lab=vdd}
+T {PMOS unit, wide and long so the sources
+work with 0.14 V of headroom at 1.08 V} 740 -180 0 0 0.2 0.2 {}
+
+T {vcas replica} 1000 -260 0 0 0.3 0.3 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} 1100 -100 0 0 {name=MPR l=0.5u w=20u ng=4 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {devices/lab_pin.sym} 1120 -130 0 1 {name=l21 lab=vdd}
+C {devices/lab_pin.sym} 1080 -100 0 0 {name=l22 lab=pb}
+C {devices/lab_pin.sym} 1120 -70 0 1 {name=l23 lab=a}
+C {devices/lab_pin.sym} 1120 -100 0 1 {name=l24 lab=vdd}
+T {one unit, 25 uA} 1140 -180 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} 1100 100 0 0 {name=MFR l=0.13u w=60u ng=6 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {devices/lab_pin.sym} 1120 70 0 1 {name=l25 lab=a}
+C {devices/lab_pin.sym} 1080 100 0 0 {name=l26 lab=vg}
+C {devices/lab_pin.sym} 1120 130 0 1 {name=l27 lab=vg}
+C {devices/lab_pin.sym} 1120 100 0 1 {name=l28 lab=a}
+T {MF /6, level shift to the follower gate} 1140 20 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 1100 300 0 0 {name=MDR l=0.26u w=1.37u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {devices/lab_pin.sym} 1120 270 0 1 {name=l29 lab=vg}
+C {devices/lab_pin.sym} 1080 300 0 0 {name=l30 lab=a}
+C {devices/lab_pin.sym} 1120 330 0 1 {name=l31 lab=y}
+C {devices/lab_pin.sym} 1120 300 0 1 {name=l32 lab=vss}
+T {cascode on-width /140, tracks the cascode Vgs} 1140 350 0 0 0.2 0.2 {}
+C {sg13g2_pr/rppd.sym} 1100 500 0 0 {name=RY w=0.5e-6 l=33e-6 model=rppd body=vss spiceprefix=X b=0 m=1}
+C {devices/lab_pin.sym} 1100 470 0 1 {name=l33 lab=y}
+C {devices/lab_pin.sym} 1100 530 0 1 {name=l34 lab=vss}
+T {17 kohm, puts the cascode node
+0.16 V above Vdsat of M1} 1120 550 0 0 0.2 0.2 {}
+C {sg13g2_pr/cap_cmim.sym} 1400 100 0 0 {name=CG model=cap_cmim w=15e-6 l=15e-6 m=1 spiceprefix=X}
+C {devices/lab_pin.sym} 1400 70 0 1 {name=l35 lab=vg}
+C {devices/lab_pin.sym} 1400 130 0 1 {name=l36 lab=vdd}
+T {0.34 pF to vdd. At power-up vg must
+come in from above, or the follower
+drags vcas low and MPF alone
+recovers it in several hundred ns.} 1420 150 0 0 0.2 0.2 {}
+
+T {Follower} 1700 -260 0 0 0.3 0.3 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} 1800 -100 0 0 {name=MPF l=0.5u w=120u ng=24 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {devices/lab_pin.sym} 1820 -130 0 1 {name=l37 lab=vdd}
+C {devices/lab_pin.sym} 1780 -100 0 0 {name=l38 lab=pb}
+C {devices/lab_pin.sym} 1820 -70 0 1 {name=l39 lab=vcas}
+C {devices/lab_pin.sym} 1820 -100 0 1 {name=l40 lab=vdd}
+T {six units, 150 uA} 1840 -180 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} 1800 100 0 0 {name=MF l=0.13u w=360u ng=36 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {devices/lab_pin.sym} 1820 70 0 1 {name=l41 lab=vcas}
+C {devices/lab_pin.sym} 1780 100 0 0 {name=l42 lab=vg}
+C {devices/lab_pin.sym} 1820 130 0 1 {name=l43 lab=vss}
+C {devices/lab_pin.sym} 1820 100 0 1 {name=l44 lab=vcas}
+T {six MFR, wide for gm, 180 to 310 ohm at vcas} 1840 150 0 0 0.2 0.2 {}
+
+T {vcas decoupling} 2100 -260 0 0 0.3 0.3 {}
+T {13 cells of 8.2 pF, 107 pF in all, each under the 5625 um2 MIM limit.
+They go to vdd so that vcas starts high at power-up and is pulled
+down by MF, its strong direction.} 2100 -200 0 0 0.2 0.2 {}
+C {sg13g2_pr/cap_cmim.sym} 2100 0 0 0 {name=CV1 model=cap_cmim w=74e-6 l=74e-6 m=1 spiceprefix=X}
+C {devices/lab_pin.sym} 2100 -30 0 1 {name=l45 lab=vcas}
+C {devices/lab_pin.sym} 2100 30 0 1 {name=l46 lab=vdd}
+C {sg13g2_pr/cap_cmim.sym} 2220 0 0 0 {name=CV2 model=cap_cmim w=74e-6 l=74e-6 m=1 spiceprefix=X}
+C {devices/lab_pin.sym} 2220 -30 0 1 {name=l47 lab=vcas}
+C {devices/lab_pin.sym} 2220 30 0 1 {name=l48 lab=vdd}
+C {sg13g2_pr/cap_cmim.sym} 2340 0 0 0 {name=CV3 model=cap_cmim w=74e-6 l=74e-6 m=1 spiceprefix=X}
+C {devices/lab_pin.sym} 2340 -30 0 1 {name=l49 lab=vcas}
+C {devices/lab_pin.sym} 2340 30 0 1 {name=l50 lab=vdd}
+C {sg13g2_pr/cap_cmim.sym} 2460 0 0 0 {name=CV4 model=cap_cmim w=74e-6 l=74e-6 m=1 spiceprefix=X}
+C {devices/lab_pin.sym} 2460 -30 0 1 {name=l51 lab=vcas}
+C {devices/lab_pin.sym} 2460 30 0 1 {name=l52 lab=vdd}
+C {sg13g2_pr/cap_cmim.sym} 2580 0 0 0 {name=CV5 model=cap_cmim w=74e-6 l=74e-6 m=1 spiceprefix=X}
+C {devices/lab_pin.sym} 2580 -30 0 1 {name=l53 lab=vcas}
+C {devices/lab_pin.sym} 2580 30 0 1 {name=l54 lab=vdd}
+C {sg13g2_pr/cap_cmim.sym} 2700 0 0 0 {name=CV6 model=cap_cmim w=74e-6 l=74e-6 m=1 spiceprefix=X}
+C {devices/lab_pin.sym} 2700 -30 0 1 {name=l55 lab=vcas}
+C {devices/lab_pin.sym} 2700 30 0 1 {name=l56 lab=vdd}
+C {sg13g2_pr/cap_cmim.sym} 2820 0 0 0 {name=CV7 model=cap_cmim w=74e-6 l=74e-6 m=1 spiceprefix=X}
+C {devices/lab_pin.sym} 2820 -30 0 1 {name=l57 lab=vcas}
+C {devices/lab_pin.sym} 2820 30 0 1 {name=l58 lab=vdd}
+C {sg13g2_pr/cap_cmim.sym} 2100 200 0 0 {name=CV8 model=cap_cmim w=74e-6 l=74e-6 m=1 spiceprefix=X}
+C {devices/lab_pin.sym} 2100 170 0 1 {name=l59 lab=vcas}
+C {devices/lab_pin.sym} 2100 230 0 1 {name=l60 lab=vdd}
+C {sg13g2_pr/cap_cmim.sym} 2220 200 0 0 {name=CV9 model=cap_cmim w=74e-6 l=74e-6 m=1 spiceprefix=X}
+C {devices/lab_pin.sym} 2220 170 0 1 {name=l61 lab=vcas}
+C {devices/lab_pin.sym} 2220 230 0 1 {name=l62 lab=vdd}
+C {sg13g2_pr/cap_cmim.sym} 2340 200 0 0 {name=CV10 model=cap_cmim w=74e-6 l=74e-6 m=1 spiceprefix=X}
+C {devices/lab_pin.sym} 2340 170 0 1 {name=l63 lab=vcas}
+C {devices/lab_pin.sym} 2340 230 0 1 {name=l64 lab=vdd}
+C {sg13g2_pr/cap_cmim.sym} 2460 200 0 0 {name=CV11 model=cap_cmim w=74e-6 l=74e-6 m=1 spiceprefix=X}
+C {devices/lab_pin.sym} 2460 170 0 1 {name=l65 lab=vcas}
+C {devices/lab_pin.sym} 2460 230 0 1 {name=l66 lab=vdd}
+C {sg13g2_pr/cap_cmim.sym} 2580 200 0 0 {name=CV12 model=cap_cmim w=74e-6 l=74e-6 m=1 spiceprefix=X}
+C {devices/lab_pin.sym} 2580 170 0 1 {name=l67 lab=vcas}
+C {devices/lab_pin.sym} 2580 230 0 1 {name=l68 lab=vdd}
+C {sg13g2_pr/cap_cmim.sym} 2700 200 0 0 {name=CV13 model=cap_cmim w=74e-6 l=74e-6 m=1 spiceprefix=X}
+C {devices/lab_pin.sym} 2700 170 0 1 {name=l69 lab=vcas}
+C {devices/lab_pin.sym} 2700 230 0 1 {name=l70 lab=vdd}
+
+T {Wire loads} 0 640 0 0 0.3 0.3 {}
+C {sg13g2_pr/cap_cpara.sym} 0 800 0 0 {name=CW1 model=cparasitic C=5f spiceprefix=X}
+C {devices/lab_pin.sym} 0 770 0 1 {name=l71 lab=iref}
+C {devices/lab_pin.sym} 0 830 0 1 {name=l72 lab=vss}
+T {pin route} 20 700 0 0 0.2 0.2 {}
+C {sg13g2_pr/cap_cpara.sym} 150 800 0 0 {name=CW2 model=cparasitic C=20f spiceprefix=X}
+C {devices/lab_pin.sym} 150 770 0 1 {name=l73 lab=vbias}
+C {devices/lab_pin.sym} 150 830 0 1 {name=l74 lab=vss}
+T {route to the core feeds} 170 700 0 0 0.2 0.2 {}
+C {sg13g2_pr/cap_cpara.sym} 300 800 0 0 {name=CW3 model=cparasitic C=30f spiceprefix=X}
+C {devices/lab_pin.sym} 300 770 0 1 {name=l75 lab=vcas}
+C {devices/lab_pin.sym} 300 830 0 1 {name=l76 lab=vss}
+T {route to the core and gsel} 320 740 0 0 0.2 0.2 {}
+C {sg13g2_pr/cap_cpara.sym} 450 800 0 0 {name=CW4 model=cparasitic C=2f spiceprefix=X}
+C {devices/lab_pin.sym} 450 770 0 1 {name=l77 lab=cr}
+C {devices/lab_pin.sym} 450 830 0 1 {name=l78 lab=vss}
+C {sg13g2_pr/cap_cpara.sym} 600 800 0 0 {name=CW5 model=cparasitic C=5f spiceprefix=X}
+C {devices/lab_pin.sym} 600 770 0 1 {name=l79 lab=pb}
+C {devices/lab_pin.sym} 600 830 0 1 {name=l80 lab=vss}
+C {sg13g2_pr/cap_cpara.sym} 750 800 0 0 {name=CW6 model=cparasitic C=2f spiceprefix=X}
+C {devices/lab_pin.sym} 750 770 0 1 {name=l81 lab=a}
+C {devices/lab_pin.sym} 750 830 0 1 {name=l82 lab=vss}
+C {sg13g2_pr/cap_cpara.sym} 900 800 0 0 {name=CW7 model=cparasitic C=3f spiceprefix=X}
+C {devices/lab_pin.sym} 900 770 0 1 {name=l83 lab=vg}
+C {devices/lab_pin.sym} 900 830 0 1 {name=l84 lab=vss}
+C {sg13g2_pr/cap_cpara.sym} 1050 800 0 0 {name=CW8 model=cparasitic C=2f spiceprefix=X}
+C {devices/lab_pin.sym} 1050 770 0 1 {name=l85 lab=y}
+C {devices/lab_pin.sym} 1050 830 0 1 {name=l86 lab=vss}

@@ -1,0 +1,5 @@
+# ============================================================================
+# xschemrc  the kit's settings plus this folder's symbols
+# ============================================================================
+source $env(PDK_ROOT)/$env(PDK)/libs.tech/xschem/xschemrc
+append XSCHEM_LIBRARY_PATH :[file dirname [file normalize [info script]]]
