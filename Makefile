@@ -53,6 +53,7 @@ CONFIGS    := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 
 check: netlist
 	python3 -m pytest -q tests
+	@echo "Pending items (signoff/pending):"; sed 's/^/  /' signoff/pending
 	@for config in $(CONFIGS); do \
 	  signoff run $$config | tee build/signoff-$$(basename $$config .toml).log; \
 	  status=$${PIPESTATUS[0]}; \

@@ -6,7 +6,8 @@
 * Nodes rfp and rfn are the board side of the off-chip Lg. Each bench drives
 * them from its own source or port.
 
-.param lg     = 9.95n
+.param lg     = 9.85n
+.param cpad   = 90f
 .param tramp  = 20n
 .param gsel   = 1
 .param gsel_t1 = 1
@@ -21,8 +22,8 @@ Lbwp   bwp  bwp1 1n
 Rbwp   bwp1 padp 0.2
 Lbwn   bwn  bwn1 1n
 Rbwn   bwn1 padn 0.2
-XPadp  padp vdd  vss  rf_pad
-XPadn  padn vdd  vss  rf_pad
+XPadp  padp vdd  vss  rf_pad metal={cpad}
+XPadn  padn vdd  vss  rf_pad metal={cpad}
 
 * Zero-volt probes give the current into the IP's own input pins.
 Vpinp  padp inp  0

@@ -21,6 +21,10 @@ Vemf emfp 0 dc 0
 set num_threads=1
 save i(vsup) v(outp) v(outn) v(vdd) v(xdut.casp) v(xdut.casn) v(xdut.drp) v(xdut.srcp)
 +    v(xdut.vbias) v(xdut.vcas) v(xdut.steer) v(xdut.steer_b)
++    @n.xdut.xcore.xm1p.nsg13_lv_nmos[vds] @n.xdut.xcore.xm1p.nsg13_lv_nmos[vdss]
++    @n.xdut.xcore.xm2p.nsg13_lv_nmos[vds] @n.xdut.xcore.xm2p.nsg13_lv_nmos[vdss]
++    @n.xdut.xcore.xm3p.nsg13_lv_nmos[vds] @n.xdut.xcore.xm3p.nsg13_lv_nmos[vdss]
++    @n.xdut.xcore.xm4p.nsg13_lv_nmos[vds] @n.xdut.xcore.xm4p.nsg13_lv_nmos[vdss]
 tran 0.1n 600n 0 0.1n
 
 meas tran idd_high avg i(vsup) from=380n to=400n
@@ -36,6 +40,17 @@ meas tran vcas_high avg v(xdut.vcas) from=380n to=400n
 meas tran steer_low avg v(xdut.steer) from=580n to=600n
 meas tran steer_b_high avg v(xdut.steer_b) from=380n to=400n
 
+* Headroom, Vds minus Vdsat, of each device that is on
+let margin_m1 = @n.xdut.xcore.xm1p.nsg13_lv_nmos[vds] - @n.xdut.xcore.xm1p.nsg13_lv_nmos[vdss]
+let margin_m2 = @n.xdut.xcore.xm2p.nsg13_lv_nmos[vds] - @n.xdut.xcore.xm2p.nsg13_lv_nmos[vdss]
+let margin_m3 = @n.xdut.xcore.xm3p.nsg13_lv_nmos[vds] - @n.xdut.xcore.xm3p.nsg13_lv_nmos[vdss]
+let margin_m4 = @n.xdut.xcore.xm4p.nsg13_lv_nmos[vds] - @n.xdut.xcore.xm4p.nsg13_lv_nmos[vdss]
+meas tran m1_high avg margin_m1 from=380n to=400n
+meas tran m1_low avg margin_m1 from=580n to=600n
+meas tran m2_high avg margin_m2 from=380n to=400n
+meas tran m3_low avg margin_m3 from=580n to=600n
+meas tran m4_high avg margin_m4 from=380n to=400n
+
 let idd_ma = -idd_high * 1000
 let idd_low_ma = -idd_low * 1000
 let cas_shift_mv = (cas_high - cas_low) * 1000
@@ -45,6 +60,7 @@ let vds_m2_v = out_high - cas_high
 let vcas_v = vcas_high
 let vbias_v = vbias_high
 let steer_gap_mv = (vcas_high - steer_b_high) * 1000
+let headroom_v = min(min(m1_high, m1_low), min(min(m2_high, m3_low), m4_high))
 echo "idd_ma = $&idd_ma mA"
 echo "idd_low_ma = $&idd_low_ma mA"
 echo "cas_high_v = $&cas_high V"
@@ -56,5 +72,10 @@ echo "vds_m2_v = $&vds_m2_v V"
 echo "vbias_v = $&vbias_v V"
 echo "vcas_v = $&vcas_v V"
 echo "steer_gap_mv = $&steer_gap_mv mV"
+echo "margin_m1_v = $&m1_high V"
+echo "margin_m2_v = $&m2_high V"
+echo "margin_m3_v = $&m3_low V"
+echo "margin_m4_v = $&m4_high V"
+echo "headroom_v = $&headroom_v V"
 .endc
 .end

@@ -30,7 +30,7 @@ named in section 3.
      - The ports stand in the sp deck alone, with the output ports coupled
        through capacitors that are shrunk to 1e-21 F for the .ac run. Every
        other bench has only the mixer load on the outputs.
-     - op bench idd_ma; sp bench gain_sp_error_db (.ac gain against the
+     - op bench idd_ma, and sp bench gain_sp_error_db (.ac gain against the
        gain from the differential Z-parameters), held to 0.2 dB by the
        project's own row gain_sp_agreement.
    * - R2
@@ -41,7 +41,7 @@ named in section 3.
      - The tank cascode M4, as wide as M3, is on whenever M3 is off, so the
        width on the cascode node is the same in both ranges. steer and
        steer_b come from the driver supplied by vcas.
-     - op bench cas_shift_mv, held to 10 mV by the row cas_shift; sp
+     - op bench cas_shift_mv, held to 10 mV by the row cas_shift, and the sp
        bench step_min_db and step_max_db at every corner.
    * - R3
      - Cgd1 with an inductive M1 drain (Lis of 1.5 to 2 nH) takes Re Zin
@@ -73,7 +73,7 @@ named in section 3.
      - A 5 kohm gate feed costs about 0.6 dB of noise figure.
      - moderate
      - The feeds are rppd of 20 kohm or more.
-     - noise bench at every corner; its log lists each device's share.
+     - noise bench at every corner, whose log lists each device's share.
    * - R7
      - M2's output conductance into the tank pulls the step to 13.1 to
        14.0 dB at L = 0.13 um.
@@ -95,3 +95,54 @@ named in section 3.
      - M1 uses rfmode = 1, and the inductor models make their loss noise
        at the circuit temperature.
      - noise bench at slow_hot, with each device's share in its log.
+
+2. Second review
+----------------
+
+A second reading of the plan raised the two cases below. Each was run on the
+joined circuit, and each is kept as rows or bench conditions of the
+project's own.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 30 9 28 28
+
+   * - No.
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - C1
+     - K and delta came from differential ports alone. In common mode the
+       neutralisation adds to Cgd1, steer_b is no longer a virtual ground and
+       M4's gate sits behind the driver's resistance, so an oscillation that
+       cancels in v(outp,outn) could pass every differential row.
+     - serious
+     - The neutralisation is partial (19 fF against 74 fF of Cgd1), so the
+       common-mode feedback is about 93 fF rather than 148 fF. steer and
+       steer_b carry 2 pF each to vss, which takes the driver's output
+       impedance at 2.45 GHz from about 100 to 27 ohm.
+     - sp bench k_common_min and delta_common_max of both ranges at every
+       corner, held above 1 and below 1 by rows of the project's own (least
+       K 1.19 at fast_cold). A common-mode kick with the source common mode
+       terminated, shorted and open decayed in every case on the core with
+       ideal bias. The same transient on the joined circuit is still open
+       and listed.
+   * - C2
+     - No bench held the pad and ESD capacitance between the off-chip Lg and
+       the M1 gate. About 150 fF per side detunes a match sized without it
+       to about -2.5 dB.
+     - serious
+     - The bench places a 1 nH bondwire, the kit's 2 kV ESD pair and 90 fF
+       of pad metal on each input. Ls (1 nH), Lg (9.85 nH) and M1 were sized
+       with them, and the allowed pad range is published.
+     - sp bench at every corner. With 40 to 110 fF of pad metal Sdd11 stays
+       at or below -10.5 dB at slow_hot and fast_cold.
+
+3. Runs
+-------
+
+The figures above come from ``signoff run signoff/lna.toml`` on the
+schematic netlists, whose report is build/signoff/lna/report.json, and
+from the pad sweep ``signoff sim signoff/lna.toml sp --samples 0 --at
+cpad=...`` at slow_hot and fast_cold.

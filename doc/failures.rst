@@ -72,3 +72,57 @@ benches named.
    m=0 on a cap_cmim instance zeroed the whole operating point with no
    error, and a length written without its unit (l=30) was read as 30 m.
    Netlists are read back after every edit.
+
+3. Core
+-------
+
+3.1 Input match with full neutralisation
+   With Cn equal to Cgd1 (70 fF), Ls of 0.35 nH and the pad in place, the
+   input read 22 ohm per side and Sdd11 was -6.9 dB in band. With full
+   cancellation M1's gate carries about twice Cgd1 and Cgb besides Cgs, and
+   the pad divides the real part further. Raising Ls to 0.8 nH reached only
+   55 ohm differential, and widening M1 to 200 or 240 um raised the real
+   part at a cost of 0.2 to 0.3 dB of noise figure. Cn was cut to 19 fF:
+   the residual Cgd1 feedback into the capacitive cascode node adds a real
+   part that carries no extra noise. With Ls of 1 nH the input reads
+   79.5 ohm differential at typ. This holds while Lis stays at 0.5 nH or
+   less, so that the M1 drain stays capacitive.
+
+3.2 Tank tuned high
+   A 24 um tank capacitor put the gain peak at 2.60 GHz. Removing the
+   optional tank resistor took its substrate capacitance off the outputs as
+   well. At 26.5 um the peak sits at 2.44 GHz in the high range and
+   2.465 GHz in the low range.
+
+3.3 vcas near the rail
+   With the cascode node at 0.45 V, slow_cold needed vcas of 1.076 V on a
+   1.08 V supply. The node was lowered to 0.40 V, which needs 1.02 V and
+   leaves M1 0.186 V of headroom at slow_hot.
+
+3.4 Step slope across the band
+   M4's drain capacitance differs between on and off, so the tank moves by
+   1.2 % between ranges and the step runs from 12.1 to 11.5 dB across the
+   band at typ. A tank resistor of 1.6 to 3.2 kohm did not flatten it and
+   cost 1.4 to 2.6 dB of gain, so the slope was accepted.
+
+4. Joined circuit
+-----------------
+
+4.1 Slow power-up through the gate feeds
+   The function bench read 26.2 dB at 250 ns against 27.8 dB from the sp
+   bench, and the gsel bench's first edge read 53 ns. In the op transient at
+   typ the M1 gate reached 0.400, 0.543 and 0.594 V at 100, 200 and 400 ns
+   against 0.598 V settled, a time constant near 78 ns, which the 2.4 pF
+   input capacitor and the 25 kohm gate feed account for. vcas rose from
+   0.84 to 0.92 V over the same time. The function bench now runs to 400 ns
+   and the first gsel edge comes at 400 ns. Power-up time is not a row of
+   the specification, but the datasheet must state it.
+
+4.2 Core current below the replica's
+   The joined circuit draws 3.05 mA per side where the bias block's replica
+   bench gave 3.5 mA. The Ls model's 1.5 ohm of loss raises the M1 source by
+   4.7 mV, which the replica does not see. With that loss removed the supply
+   current rose from 6.38 to 6.72 mA. The rest was not separated, and the
+   replica's single 4.57 um finger against M1's 4 um fingers is the next
+   suspect. The gain stays at 27.8 dB and the supply current under the
+   7.2 mA budget, so the replica was left as it is for the first cut.

@@ -15,9 +15,10 @@ XR  outp outn vss rppd w=1u l=7.45u m=1 b=0        $ 2 kohm switch-on resistance
 * RF input pad with its ESD pair
 * ----------------------------------------------------------------------------
 * About 150 fF per side in all: 60 fF of junction in the two 2 kV diodes and
-* 90 fF of pad metal. The diodes' series resistance is the pad's loss.
-.subckt rf_pad pad vdd vss
+* 90 fF of pad metal by default. The diodes' series resistance is the pad's
+* loss.
+.subckt rf_pad pad vdd vss metal=90f
 XDup   vdd pad vss diodevdd_2kv
 XDdown vdd pad vss diodevss_2kv
-XCpad  pad vss     cparasitic c=90f
+XCpad  pad vss     cparasitic c={metal}
 .ends rf_pad
