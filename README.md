@@ -82,6 +82,12 @@ read as follows at the worst corner.
 | Common-mode Rollett K, high / low range | above 1 | 1.19 / 1.41, fast_cold |
 | Common-mode abs(delta), high / low range | below 1 | 0.989 / 0.991, slow_cold |
 
+The gsel bench prints the nets behind the settling time. At typ vcas dips by
+26 mV on an edge, the cascode node steps by 1.0 mV between ranges, and
+10 ns after each edge steer and steer_b still sit 17 mV below their final
+level because they follow vcas. The gain is within 0.5 dB after 3.8 ns all
+the same (5.3 ns at slow_cold).
+
 Re Zin at the IP's input pins is 106 ohm per side at typ (sp bench
 re_zin_ohm). The pad capacitance and the off-chip Lg transform it to the
 50 ohm of the source.
