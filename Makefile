@@ -3,11 +3,14 @@
 # ============================================================================
 
 PDK        := ihp-sg13g2
-PDK_ROOT   ?= /opt/pdk
 XSCHEMRC   := xschem/xschemrc
 NETLIST    := build/netlist
 CELLS      := lna_core lna_bias lna_gsel lna_decap lna
 SHELL      := bash
+
+ifndef PDK_ROOT
+$(error PDK_ROOT must name the folder that holds the ihp-sg13g2 kit)
+endif
 
 export PDK PDK_ROOT
 
