@@ -6,10 +6,10 @@
 * Nodes rfp and rfn are the board side of the off-chip Lg. Each bench drives
 * them from its own source or port.
 
-.param lg     = 9.85n
-.param cpad   = 90f
-.param tramp  = 20n
-.param gsel   = 1
+.param lg      = 9.85n
+.param cpad    = 90f
+.param tramp   = 20n
+.param gsel    = 1
 .param gsel_t1 = 1
 .param gsel_t2 = 2
 
