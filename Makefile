@@ -7,6 +7,8 @@ XSCHEMRC   := xschem/xschemrc
 NETLIST    := build/netlist
 CELLS      := lna_core lna_bias lna_gsel lna_decap lna
 SHELL      := bash
+VENV       := build/venv
+PYTHON     := $(VENV)/bin/python
 
 ifndef PDK_ROOT
 $(error PDK_ROOT must name the folder that holds the ihp-sg13g2 kit)
@@ -14,7 +16,20 @@ endif
 
 export PDK PDK_ROOT
 
-.PHONY: netlist typ check clean
+.PHONY: netlist venv typ check clean
+
+# ----------------------------------------------------------------------------
+# Python environment
+# ----------------------------------------------------------------------------
+# Every bench's post step and the tests run in this environment, so a fresh
+# machine needs nothing beyond the tools and the kit.
+venv: $(VENV)/ready
+
+$(VENV)/ready: requirements.txt
+	@rm -rf $(VENV)
+	python3 -m venv $(VENV)
+	$(PYTHON) -m pip install --quiet --disable-pip-version-check -r requirements.txt
+	@touch $@
 
 # ----------------------------------------------------------------------------
 # Netlists
@@ -41,7 +56,7 @@ ONE_RANGE  := noise function p1db
 GSEL_high  := 1
 GSEL_low   := 0
 
-typ: netlist
+typ: netlist venv
 	@for bench in $(BENCHES); do \
 	  at=""; \
 	  case " $(ONE_RANGE) " in *" $$bench "*) \
@@ -54,8 +69,8 @@ typ: netlist
 # ----------------------------------------------------------------------------
 CONFIGS    := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 
-check: netlist
-	python3 -m pytest -q tests
+check: netlist venv
+	$(PYTHON) -m pytest -q tests
 	@echo "Pending items (signoff/pending):"; sed 's/^/  /' signoff/pending
 	@for config in $(CONFIGS); do \
 	  signoff run $$config | tee build/signoff-$$(basename $$config .toml).log; \

@@ -69,7 +69,7 @@ C {devices/lab_pin.sym} 400 520 0 1 {name=l17 lab=gp}
 C {devices/lab_pin.sym} 400 580 0 1 {name=l18 lab=vbias}
 T {25.5 kohm gate feed, above
 20 kohm to keep its noise small} 340 610 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_rf_nmos.sym} 700 550 0 0 {name=M1P l=0.13u w=160u ng=40 m=1 rfmode=1 model=sg13_lv_nmos lvs_model=rfnmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_rf_nmos.sym} 700 550 0 0 {name=M1P l=0.13u w=159.84u ng=36 m=1 rfmode=1 model=sg13_lv_nmos lvs_model=rfnmos spiceprefix=X}
 C {devices/lab_pin.sym} 720 520 0 1 {name=l19 lab=drp}
 C {devices/lab_pin.sym} 680 550 0 0 {name=l20 lab=gp}
 C {devices/lab_pin.sym} 720 580 0 1 {name=l21 lab=srcp}
@@ -111,7 +111,7 @@ C {sg13g2_pr/rppd.sym} 1800 550 0 0 {name=RFN w=0.5e-6 l=50e-6 model=rppd body=v
 C {devices/lab_pin.sym} 1800 520 0 1 {name=l47 lab=gn}
 C {devices/lab_pin.sym} 1800 580 0 1 {name=l48 lab=vbias}
 T {same as RFP} 1740 610 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_rf_nmos.sym} 2100 550 0 0 {name=M1N l=0.13u w=160u ng=40 m=1 rfmode=1 model=sg13_lv_nmos lvs_model=rfnmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_rf_nmos.sym} 2100 550 0 0 {name=M1N l=0.13u w=159.84u ng=36 m=1 rfmode=1 model=sg13_lv_nmos lvs_model=rfnmos spiceprefix=X}
 C {devices/lab_pin.sym} 2120 520 0 1 {name=l49 lab=drn}
 C {devices/lab_pin.sym} 2080 550 0 0 {name=l50 lab=gn}
 C {devices/lab_pin.sym} 2120 580 0 1 {name=l51 lab=srcn}
