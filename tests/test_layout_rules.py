@@ -1,0 +1,171 @@
+# ============================================================================
+# test_layout_rules.py  latch-up reach and wide-line spacing on small GDS
+# ============================================================================
+import klayout.db as db
+import pytest
+
+from lagstep_lna import layout_rules
+from lagstep_lna.tables import MeasureError
+
+
+def um(value):
+    return int(round(value * 1000))
+
+
+def draw(tmp_path, shapes, name="case.gds"):
+    """Write a GDS of (layer, x1, y1, x2, y2) boxes in um, top cell 'top'."""
+    layout = db.Layout()
+    layout.dbu = 0.001
+    top = layout.create_cell("top")
+    for layer, x1, y1, x2, y2 in shapes:
+        index = layout.layer(*layer)
+        top.shapes(index).insert(db.Box(um(x1), um(y1), um(x2), um(y2)))
+    path = tmp_path / name
+    layout.write(str(path))
+    return path
+
+
+def run(path):
+    layout, cell = layout_rules.load(path, "top")
+    return layout_rules.latchup(layout, cell), layout_rules.wide_spacing(layout, cell)
+
+
+def n_active(x, y, width=2.0):
+    return (layout_rules.ACTIV, x, y, x + width, y + 1.0)
+
+
+def tie(x, y):
+    return [(layout_rules.ACTIV, x, y, x + 1.0, y + 1.0), (layout_rules.PSD, x - 0.1, y - 0.1, x + 1.1, y + 1.1)]
+
+
+METAL1 = layout_rules.METALS["Metal1"]
+METAL3 = layout_rules.METALS["Metal3"]
+TOPMETAL2 = layout_rules.METALS["TopMetal2"]
+
+
+# ----------------------------------------------------------------------------
+# LU.b
+# ----------------------------------------------------------------------------
+def test_device_near_a_tie_passes(tmp_path):
+    reach, _ = run(draw(tmp_path, [n_active(0, 0)] + tie(5, 0)))
+    assert reach == []
+
+
+def test_device_far_from_a_tie_fails(tmp_path):
+    reach, _ = run(draw(tmp_path, [n_active(0, 0)] + tie(30, 0)))
+    assert len(reach) == 1
+    assert reach[0].value_um == pytest.approx(30.0, abs=0.2)
+
+
+def test_long_device_with_far_end_uncovered_fails(tmp_path):
+    # A 40 um strip whose left end is near the tie; its right part is not.
+    reach, _ = run(draw(tmp_path, [n_active(0, 0, width=40.0)] + tie(-3, 0)))
+    assert len(reach) == 1
+    assert reach[0].value_um == pytest.approx(42.0, abs=0.3)
+
+
+def test_device_inside_nwell_is_not_n_plus_in_substrate(tmp_path):
+    shapes = [n_active(0, 0), (layout_rules.NWELL, -1, -1, 3, 2)]
+    reach, _ = run(draw(tmp_path, shapes))
+    assert reach == []
+
+
+def test_no_tie_at_all_fails(tmp_path):
+    reach, _ = run(draw(tmp_path, [n_active(0, 0)]))
+    assert len(reach) == 1
+
+
+@pytest.mark.parametrize("order", [(0, 1), (1, 0)])
+def test_farthest_patch_reported_in_either_order(tmp_path, order):
+    devices = [n_active(40, 0), n_active(-50, 0)]
+    shapes = [devices[k] for k in order] + tie(0, 0)
+    reach, _ = run(draw(tmp_path, shapes))
+    assert len(reach) == 2
+    assert max(v.value_um for v in reach) == pytest.approx(50.0, abs=0.2)
+
+
+# ----------------------------------------------------------------------------
+# Wide-line spacing
+# ----------------------------------------------------------------------------
+def test_narrow_lines_at_minimum_space_pass(tmp_path):
+    shapes = [(METAL1, 0, 0, 0.3, 5), (METAL1, 0.5, 0, 0.8, 5)]
+    _, spacing = run(draw(tmp_path, shapes))
+    assert spacing == []
+
+
+def test_wide_metal1_too_close_fails(tmp_path):
+    shapes = [(METAL1, 0, 0, 0.4, 5), (METAL1, 0.6, 0, 0.8, 5)]
+    _, spacing = run(draw(tmp_path, shapes))
+    assert len(spacing) == 1
+    assert spacing[0].value_um == pytest.approx(0.2)
+
+
+def test_wide_metal1_at_rule_space_passes(tmp_path):
+    shapes = [(METAL1, 0, 0, 0.4, 5), (METAL1, 0.62, 0, 0.82, 5)]
+    _, spacing = run(draw(tmp_path, shapes))
+    assert spacing == []
+
+
+def test_short_run_beside_wide_line_passes(tmp_path):
+    shapes = [(METAL1, 0, 0, 0.4, 5), (METAL1, 0.6, 0, 0.8, 1.0)]
+    _, spacing = run(draw(tmp_path, shapes))
+    assert spacing == []
+
+
+def test_wide_metal3_needs_more_than_metal1(tmp_path):
+    shapes = [(METAL3, 0, 0, 0.5, 5), (METAL3, 0.73, 0, 0.93, 5)]
+    _, spacing = run(draw(tmp_path, shapes))
+    assert len(spacing) == 1
+    assert spacing[0].value_um == pytest.approx(0.23)
+
+
+def test_very_wide_line_needs_0_6_um(tmp_path):
+    shapes = [(METAL3, 0, 0, 12, 20), (METAL3, 12.5, 0, 12.7, 20)]
+    _, spacing = run(draw(tmp_path, shapes))
+    rules = {v.rule for v in spacing}
+    assert any("0.6" in rule for rule in rules)
+
+
+def test_topmetal2_wide_long_run(tmp_path):
+    close = [(TOPMETAL2, 0, 0, 6, 60), (TOPMETAL2, 10, 0, 12, 60)]
+    far = [(TOPMETAL2, 0, 0, 6, 60), (TOPMETAL2, 11, 0, 13, 60)]
+    _, spacing = run(draw(tmp_path, close, "close.gds"))
+    assert len(spacing) == 1 and spacing[0].value_um == pytest.approx(4.0)
+    _, spacing = run(draw(tmp_path, far, "far.gds"))
+    assert spacing == []
+
+
+@pytest.mark.parametrize("order", [(0, 1, 2), (2, 1, 0)])
+def test_closest_violation_in_either_order(tmp_path, order):
+    lines = [(METAL1, -0.35, 0, -0.15, 5), (METAL1, 0, 0, 0.4, 5), (METAL1, 0.6, 0, 0.8, 5)]
+    _, spacing = run(draw(tmp_path, [lines[k] for k in order]))
+    assert sorted(round(v.value_um, 3) for v in spacing) == [0.15, 0.2]
+
+
+# ----------------------------------------------------------------------------
+# Inputs that must fail
+# ----------------------------------------------------------------------------
+def test_missing_file_fails(tmp_path):
+    with pytest.raises(MeasureError):
+        layout_rules.load(tmp_path / "none.gds", "top")
+
+
+def test_garbled_file_fails(tmp_path):
+    path = tmp_path / "garbled.gds"
+    path.write_bytes(b"not a layout at all\n")
+    with pytest.raises(MeasureError):
+        layout_rules.load(path, "top")
+
+
+def test_missing_cell_fails(tmp_path):
+    path = draw(tmp_path, [(METAL1, 0, 0, 1, 1)])
+    with pytest.raises(MeasureError):
+        layout_rules.load(path, "lna_core")
+
+
+def test_command_exit_codes(tmp_path):
+    clean = draw(tmp_path, [n_active(0, 0)] + tie(5, 0), "clean.gds")
+    dirty = draw(tmp_path, [n_active(0, 0)] + tie(40, 0), "dirty.gds")
+    assert layout_rules.main([str(clean), "top"]) == 0
+    assert layout_rules.main([str(dirty), "top"]) == 1
+    assert layout_rules.main([str(tmp_path / "none.gds"), "top"]) == 2
