@@ -58,7 +58,7 @@ C {ind_q.sym} 1000 300 0 0 {name=Ldp l=3n q=10}
 C {devices/lab_pin.sym} 1000 270 0 1 {name=l30 lab=vdd}
 C {devices/lab_pin.sym} 1000 330 0 1 {name=l31 lab=outp}
 C {devices/lab_pin.sym} 980 300 0 0 {name=l32 lab=vss}
-T {resonates the 1.6 pF on each output at 2.45 GHz} 1040 290 0 0 0.2 0.2 {}
+T {tunes the 1.4 pF on each output to 2.45 GHz} 1040 290 0 0 0.2 0.2 {}
 C {ind_q.sym} 1300 300 0 0 {name=Ldn l=3n q=10}
 C {devices/lab_pin.sym} 1300 270 0 1 {name=l33 lab=vdd}
 C {devices/lab_pin.sym} 1300 330 0 1 {name=l34 lab=outn}
@@ -76,7 +76,7 @@ C {ind_q.sym} 1000 700 0 0 {name=Lsp l=1n q=10}
 C {devices/lab_pin.sym} 1000 670 0 1 {name=l42 lab=srcp}
 C {devices/lab_pin.sym} 1000 730 0 1 {name=l43 lab=vss}
 C {devices/lab_pin.sym} 980 700 0 0 {name=l44 lab=vss}
-T {Re Zin of 50 ohm behind the pad capacitance} 1040 690 0 0 0.2 0.2 {}
+T {Re Zin near 106 ohm at each pin, which the pad and Lg bring to 50 ohm} 1040 690 0 0 0.2 0.2 {}
 C {ind_q.sym} 1300 700 0 0 {name=Lsn l=1n q=10}
 C {devices/lab_pin.sym} 1300 670 0 1 {name=l45 lab=srcn}
 C {devices/lab_pin.sym} 1300 730 0 1 {name=l46 lab=vss}
