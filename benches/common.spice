@@ -38,7 +38,14 @@ XMix   outp outn vss mixer_load
 * ----------------------------------------------------------------------------
 * Supply through the bondwire
 * ----------------------------------------------------------------------------
-Vsup   vdd_board 0 dc {vdd} pwl(0 0 {tramp} {vdd})
+* The supply ramp starts at tsupply and the reference supply at treference,
+* so a bench can power the two in either order.
+.param tsupply      = 0
+.param tsupply_ramp = {tramp}
+.param treference   = 0
+.param vreference   = 1.2
+
+Vsup   vdd_board 0 dc {vdd} pwl({tsupply} 0 {tsupply+tsupply_ramp} {vdd})
 Lsup   vdd_board vdd_bond 1n
 Rsup   vdd_bond  vdd      0.2
 Vvss   vss 0 0
@@ -46,9 +53,15 @@ Vvss   vss 0 0
 * ----------------------------------------------------------------------------
 * Reference current
 * ----------------------------------------------------------------------------
-Iref   vdd iref dc 100u pwl(0 0 {tramp} 100u)
-Rref   vdd iref 1meg
-Cref   vdd iref 0.2p
+* A PMOS mirror on its own 1.2 V supply, so iref can rise no higher than
+* that supply however the IP loads it. The 100 uA setting current starts one
+* ramp after the reference supply, which it could not otherwise follow.
+Vrefsup  ref_supply 0 dc {vreference}
++        pwl({treference} 0 {treference+tramp} {vreference})
+Iset     ref_diode 0 dc 100u
++        pwl({treference+tramp} 0 {treference+2*tramp} 100u)
+XMref    ref_diode ref_diode ref_supply ref_supply sg13_lv_pmos w=40u l=1u ng=4 m=1
+XMout    iref      ref_diode ref_supply ref_supply sg13_lv_pmos w=40u l=1u ng=4 m=1
 
 * ----------------------------------------------------------------------------
 * Gain select, 1 kohm source with 100 ps edges
