@@ -15,44 +15,43 @@ C {devices/opin.sym} 0 -480 0 0 {name=p3 lab=vcas}
 C {devices/iopin.sym} 0 -450 0 0 {name=p4 lab=vdd}
 C {devices/iopin.sym} 0 -420 0 0 {name=p5 lab=vss}
 
-T {Replica ratio 1:35, 100 uA to 3.5 mA per side
-MBR   M1       160u/0.13u   /35    4.57u
-MCR   M2 + M4  192u/0.26u   /25.6  7.50u
-MDR   M2 + M4  192u/0.26u   /140   1.37u
-MCR is 1.37 times its scaled width because it runs at the edge of saturation
-with 0.2 V across it. At the scaled width cr sits 30 mV below the core cascode
-node and the core current reads 2.6% high.
-For a core current I1 per side, read I1/100 uA for 35.
-A new M1 width W1 sets MBR to W1/35, with the core finger width, and MNB stays MBR/4.
-A new cascode on-width Wc sets MCR to 1.37 Wc/35 and MDR to Wc/140.} 400 -700 0 0 0.25 0.25 {}
-
 T {Reference mirror} 0 -260 0 0 0.3 0.3 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 100 -100 0 0 {name=MCR l=0.26u w=7.5u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 100 -100 0 0 {name=MCR l=0.26u w=5.33u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {devices/lab_pin.sym} 120 -130 0 1 {name=l1 lab=iref}
 C {devices/lab_pin.sym} 80 -100 0 0 {name=l2 lab=vcas}
 C {devices/lab_pin.sym} 120 -70 0 1 {name=l3 lab=cr}
 C {devices/lab_pin.sym} 120 -100 0 1 {name=l4 lab=vss}
-T {tracks M2 + M4, drawn wide to hold cr on the core node} 140 -180 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_rf_nmos.sym} 100 100 0 0 {name=MBR l=0.13u w=4.57u ng=1 m=1 rfmode=1 model=sg13_lv_nmos lvs_model=rfnmos spiceprefix=X}
+T {192u / 36 of M2 + M4, 18.75 uA/um
+as in the core, so cr sits on casp} 140 -180 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_rf_nmos.sym} 100 100 0 0 {name=MBR l=0.13u w=4.44u ng=1 m=1 rfmode=1 model=sg13_lv_nmos lvs_model=rfnmos spiceprefix=X}
 C {devices/lab_pin.sym} 120 70 0 1 {name=l5 lab=cr}
 C {devices/lab_pin.sym} 80 100 0 0 {name=l6 lab=iref}
-C {devices/lab_pin.sym} 120 130 0 1 {name=l7 lab=vss}
+C {devices/lab_pin.sym} 120 130 0 1 {name=l7 lab=replica_source}
 C {devices/lab_pin.sym} 120 100 0 1 {name=l8 lab=vss}
-T {M1 /35, 100 uA sets 3.5 mA} 140 150 0 0 0.2 0.2 {}
+T {one 4.44u finger of M1, 1:36} 140 150 0 0 0.2 0.2 {}
+C {sg13g2_pr/rppd.sym} 120 300 0 0 {name=RLOSS w=4e-6 l=0.585e-6 model=rppd body=vss spiceprefix=X b=0 m=1}
+C {devices/lab_pin.sym} 120 270 0 1 {name=l87 lab=replica_source}
+C {devices/lab_pin.sym} 120 330 0 1 {name=l88 lab=vss}
+T {55 ohm, 36 x the 1.54 ohm
+loss of Ls at Q = 10} 140 350 0 0 0.2 0.2 {}
 C {sg13g2_pr/rppd.sym} 400 -100 0 0 {name=RF w=0.5e-6 l=2e-6 model=rppd body=vss spiceprefix=X b=0 m=1}
 C {devices/lab_pin.sym} 400 -130 0 1 {name=l9 lab=iref}
 C {devices/lab_pin.sym} 400 -70 0 1 {name=l10 lab=vbias}
-T {1.2 kohm, low so that vbias starts fast} 420 -180 0 0 0.2 0.2 {}
+T {1.2 kohm} 420 -180 0 0 0.2 0.2 {}
 C {sg13g2_pr/cap_cmim.sym} 400 100 0 0 {name=CB model=cap_cmim w=36e-6 l=36e-6 m=1 spiceprefix=X}
 C {devices/lab_pin.sym} 400 70 0 1 {name=l11 lab=vbias}
 C {devices/lab_pin.sym} 400 130 0 1 {name=l12 lab=vss}
-T {2 pF, a larger decap slows start-up} 420 150 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_rf_nmos.sym} 700 100 0 0 {name=MNB l=0.13u w=1.14u ng=1 m=1 rfmode=1 model=sg13_lv_nmos lvs_model=rfnmos spiceprefix=X}
+T {2 pF} 420 150 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_rf_nmos.sym} 700 100 0 0 {name=MNB l=0.13u w=1.11u ng=1 m=1 rfmode=1 model=sg13_lv_nmos lvs_model=rfnmos spiceprefix=X}
 C {devices/lab_pin.sym} 720 70 0 1 {name=l13 lab=pb}
 C {devices/lab_pin.sym} 680 100 0 0 {name=l14 lab=iref}
-C {devices/lab_pin.sym} 720 130 0 1 {name=l15 lab=vss}
+C {devices/lab_pin.sym} 720 130 0 1 {name=l15 lab=mirror_source}
 C {devices/lab_pin.sym} 720 100 0 1 {name=l16 lab=vss}
 T {MBR /4, 25 uA into the PMOS mirror} 740 150 0 0 0.2 0.2 {}
+C {sg13g2_pr/rppd.sym} 720 300 0 0 {name=RLOSS_MIRROR w=1e-6 l=0.585e-6 model=rppd body=vss spiceprefix=X b=0 m=1}
+C {devices/lab_pin.sym} 720 270 0 1 {name=l89 lab=mirror_source}
+C {devices/lab_pin.sym} 720 330 0 1 {name=l90 lab=vss}
+T {4 x RLOSS} 740 350 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_pmos.sym} 700 -100 0 0 {name=MPB l=0.5u w=20u ng=4 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {devices/lab_pin.sym} 720 -130 0 1 {name=l17 lab=vdd}
 C {devices/lab_pin.sym} 680 -100 0 0 {name=l18 lab=pb}
@@ -151,6 +150,29 @@ C {sg13g2_pr/cap_cmim.sym} 2700 200 0 0 {name=CV13 model=cap_cmim w=74e-6 l=74e-
 C {devices/lab_pin.sym} 2700 170 0 1 {name=l69 lab=vcas}
 C {devices/lab_pin.sym} 2700 230 0 1 {name=l70 lab=vdd}
 
+T {Reference clamp} 0 1000 0 0 0.3 0.3 {}
+T {With vdd absent the reference would lift iref, vbias and both M1 gates
+to its compliance, and M1 would surge when vdd arrives. MSENSE, fed by
+iref alone, then turns MCLAMP on as a diode that holds iref near one Vgs.
+MRELEASE opens the clamp once vdd is up.} 0 1060 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} 100 1300 0 0 {name=MSENSE l=0.13u w=1u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {devices/lab_pin.sym} 120 1270 0 1 {name=l91 lab=iref}
+C {devices/lab_pin.sym} 80 1300 0 0 {name=l92 lab=vdd}
+C {devices/lab_pin.sym} 120 1330 0 1 {name=l93 lab=no_supply}
+C {devices/lab_pin.sym} 120 1300 0 1 {name=l94 lab=iref}
+T {own well on iref} 140 1350 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 400 1300 0 0 {name=MRELEASE l=0.13u w=1u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {devices/lab_pin.sym} 420 1270 0 1 {name=l95 lab=no_supply}
+C {devices/lab_pin.sym} 380 1300 0 0 {name=l96 lab=vdd}
+C {devices/lab_pin.sym} 420 1330 0 1 {name=l97 lab=vss}
+C {devices/lab_pin.sym} 420 1300 0 1 {name=l98 lab=vss}
+C {sg13g2_pr/sg13_lv_nmos.sym} 700 1300 0 0 {name=MCLAMP l=0.13u w=20u ng=4 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {devices/lab_pin.sym} 720 1270 0 1 {name=l99 lab=iref}
+C {devices/lab_pin.sym} 680 1300 0 0 {name=l100 lab=no_supply}
+C {devices/lab_pin.sym} 720 1330 0 1 {name=l101 lab=vss}
+C {devices/lab_pin.sym} 720 1300 0 1 {name=l102 lab=vss}
+T {wide, so iref holds below the normal vbias} 740 1350 0 0 0.2 0.2 {}
+
 T {Wire loads} 0 640 0 0 0.3 0.3 {}
 C {sg13g2_pr/cap_cpara.sym} 0 800 0 0 {name=CW1 model=cparasitic C=5f spiceprefix=X}
 C {devices/lab_pin.sym} 0 770 0 1 {name=l71 lab=iref}
@@ -179,3 +201,12 @@ C {devices/lab_pin.sym} 900 830 0 1 {name=l84 lab=vss}
 C {sg13g2_pr/cap_cpara.sym} 1050 800 0 0 {name=CW8 model=cparasitic C=2f spiceprefix=X}
 C {devices/lab_pin.sym} 1050 770 0 1 {name=l85 lab=y}
 C {devices/lab_pin.sym} 1050 830 0 1 {name=l86 lab=vss}
+C {sg13g2_pr/cap_cpara.sym} 1200 800 0 0 {name=CW9 model=cparasitic C=2f spiceprefix=X}
+C {devices/lab_pin.sym} 1200 770 0 1 {name=l103 lab=replica_source}
+C {devices/lab_pin.sym} 1200 830 0 1 {name=l104 lab=vss}
+C {sg13g2_pr/cap_cpara.sym} 1350 800 0 0 {name=CW10 model=cparasitic C=2f spiceprefix=X}
+C {devices/lab_pin.sym} 1350 770 0 1 {name=l105 lab=mirror_source}
+C {devices/lab_pin.sym} 1350 830 0 1 {name=l106 lab=vss}
+C {sg13g2_pr/cap_cpara.sym} 1500 800 0 0 {name=CW11 model=cparasitic C=3f spiceprefix=X}
+C {devices/lab_pin.sym} 1500 770 0 1 {name=l107 lab=no_supply}
+C {devices/lab_pin.sym} 1500 830 0 1 {name=l108 lab=vss}
