@@ -78,3 +78,16 @@ check: netlist venv
 	  tail -n 1 build/signoff-$$(basename $$config .toml).log | grep -q '^SIGNOFF FAIL' && exit 1; \
 	  [ $$status -eq 0 ] || exit $$status; \
 	done
+
+# ----------------------------------------------------------------------------
+# Bias loops broken for the loop-gain bench
+# ----------------------------------------------------------------------------
+# Each loop is named by its net and the device on the load side of the break.
+LOOP_replica     := --net cr --load XMCR
+LOOP_level_shift := --net a --load XMDR
+LOOPS            := $(NETLIST)/lna_bias_loop_replica.spice $(NETLIST)/lna_bias_loop_level_shift.spice
+
+netlist: $(LOOPS)
+
+$(NETLIST)/lna_bias_loop_%.spice: $(NETLIST)/lna.spice $(NETLIST)/lna_bias.spice benches/loop_probe.py
+	python3 benches/loop_probe.py $(NETLIST)/lna.spice $(NETLIST)/lna_bias.spice $@ --loop $* $(LOOP_$*)

@@ -8,7 +8,7 @@ from pathlib import Path
 
 import numpy as np
 
-from . import compression, noise, settling, sparams, tone
+from . import compression, loopgain, noise, settling, sparams, tone
 from .tables import MeasureError, read_vectors
 
 F0 = 2.45e9
@@ -151,7 +151,33 @@ def measure_p1db(folder, window=2e-9):
     return figures
 
 
+# ----------------------------------------------------------------------------
+# Bias loops
+# ----------------------------------------------------------------------------
+BIAS_LOOPS = ("replica", "level_shift")
+
+
+def measure_bias_loops(folder):
+    figures = Figures()
+    frequency, voltages = read_vectors(folder / "loop_voltage.txt", 2 * len(BIAS_LOOPS),
+                                       complex_values=True)
+    current_frequency, currents = read_vectors(folder / "loop_current.txt", len(BIAS_LOOPS),
+                                               complex_values=True)
+    if not np.array_equal(frequency, current_frequency):
+        raise MeasureError("the two injections ran on different frequencies")
+
+    for index, name in enumerate(BIAS_LOOPS):
+        driver, load = voltages[2 * index], voltages[2 * index + 1]
+        gain = loopgain.tian(driver, load, currents[index])
+        dc_gain, phase_margin, unity = loopgain.margin(frequency, gain)
+        figures.add(f"{name}_dc_gain_db", 20.0 * np.log10(dc_gain), "dB")
+        figures.add(f"{name}_phase_margin_deg", phase_margin, "deg")
+        figures.add(f"{name}_unity_mhz", unity / 1e6, "MHz")
+    return figures
+
+
 BENCHES = {
+    "bias_loops": measure_bias_loops,
     "sp": measure_sp,
     "noise": measure_noise,
     "function": measure_function,
