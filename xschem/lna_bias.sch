@@ -21,14 +21,15 @@ C {devices/lab_pin.sym} 120 -130 0 1 {name=l1 lab=iref}
 C {devices/lab_pin.sym} 80 -100 0 0 {name=l2 lab=vcas}
 C {devices/lab_pin.sym} 120 -70 0 1 {name=l3 lab=cr}
 C {devices/lab_pin.sym} 120 -100 0 1 {name=l4 lab=vss}
-T {192u / 36 of M2 + M4, 18.75 uA/um
-as in the core, so cr sits on casp} 140 -180 0 0 0.2 0.2 {}
+T {192u / 36 of M2 + M4, 18.75 uA/um as in the core.
+With 0.2 V across it, cr sits 5 to 22 mV below the M1 drain.} 140 -180 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_rf_nmos.sym} 100 100 0 0 {name=MBR l=0.13u w=4.44u ng=1 m=1 rfmode=1 model=sg13_lv_nmos lvs_model=rfnmos spiceprefix=X}
 C {devices/lab_pin.sym} 120 70 0 1 {name=l5 lab=cr}
 C {devices/lab_pin.sym} 80 100 0 0 {name=l6 lab=iref}
 C {devices/lab_pin.sym} 120 130 0 1 {name=l7 lab=replica_source}
 C {devices/lab_pin.sym} 120 100 0 1 {name=l8 lab=vss}
-T {one 4.44u finger of M1, 1:36} 140 150 0 0 0.2 0.2 {}
+T {one 4.44u finger of M1. The core draws
+36.3 to 36.5 times its current, 3.59 to 3.65 mA.} 140 150 0 0 0.2 0.2 {}
 C {sg13g2_pr/rppd.sym} 120 300 0 0 {name=RLOSS w=4e-6 l=0.585e-6 model=rppd body=vss spiceprefix=X b=0 m=1}
 C {devices/lab_pin.sym} 120 270 0 1 {name=l87 lab=replica_source}
 C {devices/lab_pin.sym} 120 330 0 1 {name=l88 lab=vss}
@@ -47,7 +48,7 @@ C {devices/lab_pin.sym} 720 70 0 1 {name=l13 lab=pb}
 C {devices/lab_pin.sym} 680 100 0 0 {name=l14 lab=iref}
 C {devices/lab_pin.sym} 720 130 0 1 {name=l15 lab=mirror_source}
 C {devices/lab_pin.sym} 720 100 0 1 {name=l16 lab=vss}
-T {MBR /4, 25 uA into the PMOS mirror} 740 150 0 0 0.2 0.2 {}
+T {MBR /4, 20 to 25 uA into the PMOS mirror} 740 150 0 0 0.2 0.2 {}
 C {sg13g2_pr/rppd.sym} 720 300 0 0 {name=RLOSS_MIRROR w=1e-6 l=0.585e-6 model=rppd body=vss spiceprefix=X b=0 m=1}
 C {devices/lab_pin.sym} 720 270 0 1 {name=l89 lab=mirror_source}
 C {devices/lab_pin.sym} 720 330 0 1 {name=l90 lab=vss}
@@ -57,8 +58,8 @@ C {devices/lab_pin.sym} 720 -130 0 1 {name=l17 lab=vdd}
 C {devices/lab_pin.sym} 680 -100 0 0 {name=l18 lab=pb}
 C {devices/lab_pin.sym} 720 -70 0 1 {name=l19 lab=pb}
 C {devices/lab_pin.sym} 720 -100 0 1 {name=l20 lab=vdd}
-T {PMOS unit, wide and long so the sources
-work with 0.14 V of headroom at 1.08 V} 740 -180 0 0 0.2 0.2 {}
+T {PMOS unit. At 1.08 V, MPR and MPF keep 0.13 to 0.15 V,
+about their Vdsat, and enter triode by 50 mV at slow_hot.} 740 -180 0 0 0.2 0.2 {}
 
 T {vcas replica} 1000 -260 0 0 0.3 0.3 {}
 C {sg13g2_pr/sg13_lv_pmos.sym} 1100 -100 0 0 {name=MPR l=0.5u w=20u ng=4 m=1 model=sg13_lv_pmos spiceprefix=X}
@@ -66,7 +67,7 @@ C {devices/lab_pin.sym} 1120 -130 0 1 {name=l21 lab=vdd}
 C {devices/lab_pin.sym} 1080 -100 0 0 {name=l22 lab=pb}
 C {devices/lab_pin.sym} 1120 -70 0 1 {name=l23 lab=a}
 C {devices/lab_pin.sym} 1120 -100 0 1 {name=l24 lab=vdd}
-T {one unit, 25 uA} 1140 -180 0 0 0.2 0.2 {}
+T {one unit, 17 to 25 uA} 1140 -180 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_pmos.sym} 1100 100 0 0 {name=MFR l=0.13u w=60u ng=6 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {devices/lab_pin.sym} 1120 70 0 1 {name=l25 lab=a}
 C {devices/lab_pin.sym} 1080 100 0 0 {name=l26 lab=vg}
@@ -78,12 +79,14 @@ C {devices/lab_pin.sym} 1120 270 0 1 {name=l29 lab=vg}
 C {devices/lab_pin.sym} 1080 300 0 0 {name=l30 lab=a}
 C {devices/lab_pin.sym} 1120 330 0 1 {name=l31 lab=y}
 C {devices/lab_pin.sym} 1120 300 0 1 {name=l32 lab=vss}
-T {cascode on-width /140, tracks the cascode Vgs} 1140 350 0 0 0.2 0.2 {}
+T {cascode on-width /140, tracks the cascode Vgs.
+It sits at the edge of saturation, which holds
+the loop gain of a, vg and MFR near 1.} 1140 350 0 0 0.2 0.2 {}
 C {sg13g2_pr/rppd.sym} 1100 500 0 0 {name=RY w=0.5e-6 l=33e-6 model=rppd body=vss spiceprefix=X b=0 m=1}
 C {devices/lab_pin.sym} 1100 470 0 1 {name=l33 lab=y}
 C {devices/lab_pin.sym} 1100 530 0 1 {name=l34 lab=vss}
-T {17 kohm, puts the cascode node
-0.16 V above Vdsat of M1} 1120 550 0 0 0.2 0.2 {}
+T {17 kohm, leaves M1 0.14 to 0.21 V
+above its Vdsat} 1120 550 0 0 0.2 0.2 {}
 C {sg13g2_pr/cap_cmim.sym} 1400 100 0 0 {name=CG model=cap_cmim w=15e-6 l=15e-6 m=1 spiceprefix=X}
 C {devices/lab_pin.sym} 1400 70 0 1 {name=l35 lab=vg}
 C {devices/lab_pin.sym} 1400 130 0 1 {name=l36 lab=vdd}
@@ -98,18 +101,19 @@ C {devices/lab_pin.sym} 1820 -130 0 1 {name=l37 lab=vdd}
 C {devices/lab_pin.sym} 1780 -100 0 0 {name=l38 lab=pb}
 C {devices/lab_pin.sym} 1820 -70 0 1 {name=l39 lab=vcas}
 C {devices/lab_pin.sym} 1820 -100 0 1 {name=l40 lab=vdd}
-T {six units, 150 uA} 1840 -180 0 0 0.2 0.2 {}
+T {six units, 107 to 149 uA} 1840 -180 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_pmos.sym} 1800 100 0 0 {name=MF l=0.13u w=360u ng=36 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {devices/lab_pin.sym} 1820 70 0 1 {name=l41 lab=vcas}
 C {devices/lab_pin.sym} 1780 100 0 0 {name=l42 lab=vg}
 C {devices/lab_pin.sym} 1820 130 0 1 {name=l43 lab=vss}
 C {devices/lab_pin.sym} 1820 100 0 1 {name=l44 lab=vcas}
-T {six MFR, wide for gm, 180 to 310 ohm at vcas} 1840 150 0 0 0.2 0.2 {}
+T {six MFR, wide for gm, 230 to 390 ohm at vcas} 1840 150 0 0 0.2 0.2 {}
 
 T {vcas decoupling} 2100 -260 0 0 0.3 0.3 {}
 T {13 cells of 8.2 pF, 107 pF in all, each under the 5625 um2 MIM limit.
 They go to vdd so that vcas starts high at power-up and is pulled
-down by MF, its strong direction.} 2100 -200 0 0 0.2 0.2 {}
+down by MF, its strong direction. It then dips 0.08 to 0.26 V below
+its final value while the reference charges the M1 gates.} 2100 -200 0 0 0.2 0.2 {}
 C {sg13g2_pr/cap_cmim.sym} 2100 0 0 0 {name=CV1 model=cap_cmim w=74e-6 l=74e-6 m=1 spiceprefix=X}
 C {devices/lab_pin.sym} 2100 -30 0 1 {name=l45 lab=vcas}
 C {devices/lab_pin.sym} 2100 30 0 1 {name=l46 lab=vdd}

@@ -74,7 +74,8 @@ C {devices/lab_pin.sym} 720 520 0 1 {name=l19 lab=drp}
 C {devices/lab_pin.sym} 680 550 0 0 {name=l20 lab=gp}
 C {devices/lab_pin.sym} 720 580 0 1 {name=l21 lab=srcp}
 C {devices/lab_pin.sym} 720 550 0 1 {name=l22 lab=vss}
-T {3.5 mA at 22 uA/um, Cgs with the
+T {3.6 mA, 1:36 to the bias replica (3.64 mA simulated
+at typ, 3.59 to 3.65 mA over the corners), Cgs with the
 150 fF pad sets input Q near 2} 640 610 0 0 0.2 0.2 {}
 C {sg13g2_pr/cap_cmim.sym} 1000 550 0 0 {name=CNP model=cap_cmim w=3.5e-6 l=3.5e-6 m=1 spiceprefix=X}
 C {devices/lab_pin.sym} 1000 520 0 1 {name=l23 lab=gp}
