@@ -11,8 +11,9 @@ Vemf emfp 0 dc 0
 * ----------------------------------------------------------------------------
 * Analyses
 * ----------------------------------------------------------------------------
-* Three orders, each with a fast and a slow supply ramp. The reference
-* supply always ramps in tramp. The other order lags by 1 us.
+* Three orders, each with a 20 ns and a 100 us supply ramp. The later of
+* supply and reference starts 1 us after the other, and the reference supply
+* always ramps in tramp.
 .options method=gear reltol=1e-4
 .control
 set num_threads=1
