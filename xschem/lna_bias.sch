@@ -35,10 +35,11 @@ C {devices/lab_pin.sym} 120 270 0 1 {name=l87 lab=replica_source}
 C {devices/lab_pin.sym} 120 330 0 1 {name=l88 lab=vss}
 T {55 ohm, 36 x the 1.54 ohm
 loss of Ls at Q = 10} 140 350 0 0 0.2 0.2 {}
-C {sg13g2_pr/rppd.sym} 400 -100 0 0 {name=RF w=0.5e-6 l=2e-6 model=rppd body=vss spiceprefix=X b=0 m=1}
+C {sg13g2_pr/rppd.sym} 400 -100 0 0 {name=RF w=1e-6 l=0.887e-6 model=rppd body=vss spiceprefix=X b=0 m=1}
 C {devices/lab_pin.sym} 400 -130 0 1 {name=l9 lab=iref}
 C {devices/lab_pin.sym} 400 -70 0 1 {name=l10 lab=vbias}
-T {1.2 kohm} 420 -180 0 0 0.2 0.2 {}
+T {300 ohm. More slows power-up, because the M1 gates
+draw their charge from iref through it.} 420 -180 0 0 0.2 0.2 {}
 C {sg13g2_pr/cap_cmim.sym} 400 100 0 0 {name=CB model=cap_cmim w=36e-6 l=36e-6 m=1 spiceprefix=X}
 C {devices/lab_pin.sym} 400 70 0 1 {name=l11 lab=vbias}
 C {devices/lab_pin.sym} 400 130 0 1 {name=l12 lab=vss}
