@@ -59,7 +59,7 @@ C {devices/lab_pin.sym} 720 -130 0 1 {name=l17 lab=vdd}
 C {devices/lab_pin.sym} 680 -100 0 0 {name=l18 lab=pb}
 C {devices/lab_pin.sym} 720 -70 0 1 {name=l19 lab=pb}
 C {devices/lab_pin.sym} 720 -100 0 1 {name=l20 lab=vdd}
-T {PMOS unit. At 1.08 V, MPR and MPF keep 0.13 to 0.15 V,
+T {PMOS unit. At 1.08 V, MPR and MPF keep 0.12 to 0.15 V,
 about their Vdsat, and enter triode by 50 mV at slow_hot.} 740 -180 0 0 0.2 0.2 {}
 
 T {vcas replica} 1000 -260 0 0 0.3 0.3 {}
@@ -113,7 +113,7 @@ T {six MFR, wide for gm, 230 to 390 ohm at vcas} 1840 150 0 0 0.2 0.2 {}
 T {vcas decoupling} 2100 -260 0 0 0.3 0.3 {}
 T {13 cells of 8.2 pF, 107 pF in all, each under the 5625 um2 MIM limit.
 They go to vdd so that vcas starts high at power-up and is pulled
-down by MF, its strong direction. It then dips 0.08 to 0.26 V below
+down by MF, its strong direction. It then dips 0.08 to 0.27 V below
 its final value while the reference charges the M1 gates.} 2100 -200 0 0 0.2 0.2 {}
 C {sg13g2_pr/cap_cmim.sym} 2100 0 0 0 {name=CV1 model=cap_cmim w=74e-6 l=74e-6 m=1 spiceprefix=X}
 C {devices/lab_pin.sym} 2100 -30 0 1 {name=l45 lab=vcas}
