@@ -78,3 +78,20 @@ check: netlist venv
 	  tail -n 1 build/signoff-$$(basename $$config .toml).log | grep -q '^SIGNOFF FAIL' && exit 1; \
 	  [ $$status -eq 0 ] || exit $$status; \
 	done
+
+# ----------------------------------------------------------------------------
+# Drawn core
+# ----------------------------------------------------------------------------
+# KLayout is held to 4 GB and killed after five minutes, because a PCell
+# parameter given without its unit can make it grow without bound.
+GDS        := build/gds
+KLAYOUT    := ulimit -v 4000000; KLAYOUT_PATH=$(PDK_ROOT)/ihp-sg13g2/libs.tech/klayout \
+              timeout -s KILL 300 klayout -zz
+
+.PHONY: core
+
+core: $(GDS)/lna_core.gds
+
+$(GDS)/lna_core.gds: layout/lna_core.py
+	@mkdir -p $(GDS)
+	$(KLAYOUT) -r layout/lna_core.py

@@ -9,7 +9,6 @@ lna_core.sch  differential cascode core with gain steering
 ==========================================================} -400 -560 0 0 0.35 0.35 {}
 T {Positive half} 0 -60 0 0 0.4 0.4 {}
 T {Negative half} 1400 -60 0 0 0.4 0.4 {}
-T {Wire loads, estimated} 0 780 0 0 0.4 0.4 {}
 T {Cascode node shared by main, steering and tank cascodes} 0 0 0 0 0.25 0.25 {}
 T {Input, gate feed and neutralisation} 0 400 0 0 0.25 0.25 {}
 T {Cn is a quarter of Cgd1 on purpose. With full cancellation
@@ -121,62 +120,3 @@ C {sg13g2_pr/cap_cmim.sym} 2400 550 0 0 {name=CNN model=cap_cmim w=3.5e-6 l=3.5e
 C {devices/lab_pin.sym} 2400 520 0 1 {name=l53 lab=gn}
 C {devices/lab_pin.sym} 2400 580 0 1 {name=l54 lab=drp}
 T {same as CNP} 2340 610 0 0 0.2 0.2 {}
-C {sg13g2_pr/cap_cpara.sym} 100 900 0 0 {name=CWGP model=cparasitic C=6f spiceprefix=X}
-C {devices/lab_pin.sym} 100 870 0 1 {name=l61 lab=gp}
-C {devices/lab_pin.sym} 100 930 0 1 {name=l62 lab=vss}
-T {gate, feed and Cn route} 40 960 0 0 0.2 0.2 {}
-C {sg13g2_pr/cap_cpara.sym} 300 900 0 0 {name=CWDP model=cparasitic C=8f spiceprefix=X}
-C {devices/lab_pin.sym} 300 870 0 1 {name=l63 lab=drp}
-C {devices/lab_pin.sym} 300 930 0 1 {name=l64 lab=vss}
-T {drain to Lis and Cn cross} 240 960 0 0 0.2 0.2 {}
-C {sg13g2_pr/cap_cpara.sym} 500 900 0 0 {name=CWCP model=cparasitic C=6f spiceprefix=X}
-C {devices/lab_pin.sym} 500 870 0 1 {name=l65 lab=casp}
-C {devices/lab_pin.sym} 500 930 0 1 {name=l66 lab=vss}
-T {three cascode sources} 440 960 0 0 0.2 0.2 {}
-C {sg13g2_pr/cap_cpara.sym} 700 900 0 0 {name=CWOP model=cparasitic C=10f spiceprefix=X}
-C {devices/lab_pin.sym} 700 870 0 1 {name=l67 lab=outp}
-C {devices/lab_pin.sym} 700 930 0 1 {name=l68 lab=vss}
-T {tank, Ld and mixer route} 640 960 0 0 0.2 0.2 {}
-C {sg13g2_pr/cap_cpara.sym} 900 900 0 0 {name=CWSP model=cparasitic C=4f spiceprefix=X}
-C {devices/lab_pin.sym} 900 870 0 1 {name=l69 lab=srcp}
-C {devices/lab_pin.sym} 900 930 0 1 {name=l70 lab=vss}
-T {source to Ls} 840 960 0 0 0.2 0.2 {}
-C {sg13g2_pr/cap_cpara.sym} 1100 900 0 0 {name=CWIP model=cparasitic C=5f spiceprefix=X}
-C {devices/lab_pin.sym} 1100 870 0 1 {name=l71 lab=inp}
-C {devices/lab_pin.sym} 1100 930 0 1 {name=l72 lab=vss}
-T {pad to DC block} 1040 960 0 0 0.2 0.2 {}
-C {sg13g2_pr/cap_cpara.sym} 1500 900 0 0 {name=CWGN model=cparasitic C=6f spiceprefix=X}
-C {devices/lab_pin.sym} 1500 870 0 1 {name=l73 lab=gn}
-C {devices/lab_pin.sym} 1500 930 0 1 {name=l74 lab=vss}
-C {sg13g2_pr/cap_cpara.sym} 1700 900 0 0 {name=CWDN model=cparasitic C=8f spiceprefix=X}
-C {devices/lab_pin.sym} 1700 870 0 1 {name=l75 lab=drn}
-C {devices/lab_pin.sym} 1700 930 0 1 {name=l76 lab=vss}
-C {sg13g2_pr/cap_cpara.sym} 1900 900 0 0 {name=CWCN model=cparasitic C=6f spiceprefix=X}
-C {devices/lab_pin.sym} 1900 870 0 1 {name=l77 lab=casn}
-C {devices/lab_pin.sym} 1900 930 0 1 {name=l78 lab=vss}
-C {sg13g2_pr/cap_cpara.sym} 2100 900 0 0 {name=CWON model=cparasitic C=10f spiceprefix=X}
-C {devices/lab_pin.sym} 2100 870 0 1 {name=l79 lab=outn}
-C {devices/lab_pin.sym} 2100 930 0 1 {name=l80 lab=vss}
-C {sg13g2_pr/cap_cpara.sym} 2300 900 0 0 {name=CWSN model=cparasitic C=4f spiceprefix=X}
-C {devices/lab_pin.sym} 2300 870 0 1 {name=l81 lab=srcn}
-C {devices/lab_pin.sym} 2300 930 0 1 {name=l82 lab=vss}
-C {sg13g2_pr/cap_cpara.sym} 2500 900 0 0 {name=CWIN model=cparasitic C=5f spiceprefix=X}
-C {devices/lab_pin.sym} 2500 870 0 1 {name=l83 lab=inn}
-C {devices/lab_pin.sym} 2500 930 0 1 {name=l84 lab=vss}
-T {as the positive half} 1440 960 0 0 0.2 0.2 {}
-C {sg13g2_pr/cap_cpara.sym} 100 1150 0 0 {name=CWVB model=cparasitic C=4f spiceprefix=X}
-C {devices/lab_pin.sym} 100 1120 0 1 {name=l85 lab=vbias}
-C {devices/lab_pin.sym} 100 1180 0 1 {name=l86 lab=vss}
-C {sg13g2_pr/cap_cpara.sym} 300 1150 0 0 {name=CWVC model=cparasitic C=6f spiceprefix=X}
-C {devices/lab_pin.sym} 300 1120 0 1 {name=l87 lab=vcas}
-C {devices/lab_pin.sym} 300 1180 0 1 {name=l88 lab=vss}
-C {sg13g2_pr/cap_cpara.sym} 500 1150 0 0 {name=CWST model=cparasitic C=6f spiceprefix=X}
-C {devices/lab_pin.sym} 500 1120 0 1 {name=l89 lab=steer}
-C {devices/lab_pin.sym} 500 1180 0 1 {name=l90 lab=vss}
-C {sg13g2_pr/cap_cpara.sym} 700 1150 0 0 {name=CWSB model=cparasitic C=6f spiceprefix=X}
-C {devices/lab_pin.sym} 700 1120 0 1 {name=l91 lab=steer_b}
-C {devices/lab_pin.sym} 700 1180 0 1 {name=l92 lab=vss}
-C {sg13g2_pr/cap_cpara.sym} 900 1150 0 0 {name=CWVD model=cparasitic C=10f spiceprefix=X}
-C {devices/lab_pin.sym} 900 1120 0 1 {name=l93 lab=vdd}
-C {devices/lab_pin.sym} 900 1180 0 1 {name=l94 lab=vss}
-T {bias, steering and supply lines across both halves} 40 1210 0 0 0.2 0.2 {}
