@@ -150,7 +150,7 @@ def mirrored(start, width, side):
 # ----------------------------------------------------------------------------
 # Substrate ties
 # ----------------------------------------------------------------------------
-TAP_LOW  = -5.4
+TAP_LOW  = -6.4
 TAP_HIGH = CAS_Y + 5.5
 place("ptap1", -22.5, TAP_LOW, {"w": "45u", "l": "1u"})
 place("ptap1", -61.0, TAP_HIGH, {"w": "122u", "l": "1u"})
@@ -163,8 +163,11 @@ label("m1", "vss", -EDGE + 0.3, 10.0)
 # M1 row: D, M1P, M1N, M1N, M1P, D
 # ----------------------------------------------------------------------------
 # Metal2 bands over the actives, heights from the bottom of the active
-M1_SRCP, M1_SRCN, M1_DRN, M1_DRP = 0.55, 1.70, 2.85, 4.00
-GP_LINE, GN_LINE = -1.2, -3.2
+# Sources sit outside the drains, so that no source band runs beside its
+# own half's drain band beyond the row.
+M1_SRCP, M1_DRN, M1_DRP, M1_SRCN = 0.45, 1.65, 2.85, 4.05
+M1_BAND = 0.3
+GP_LINE, GN_LINE = -2.2, -4.2
 
 m1_width = 0.3 + M1_SEGMENT * (M1_LENGTH + 0.38)
 dummy_width = 0.3 + DUMMY_FINGERS * (M1_LENGTH + 0.38)
@@ -202,10 +205,10 @@ square("via1", 0, GN_LINE, 0.095)
 
 # Metal2 bands, each net the same length
 p_span = outer + m1_width
-box("m2", -EDGE, M1_SRCP - 0.4, p_span, M1_SRCP + 0.4)
-box("m2", -p_span, M1_SRCN - 0.4, EDGE, M1_SRCN + 0.4)
-box("m2", -p_span, M1_DRN - 0.4, EDGE, M1_DRN + 0.4)
-box("m2", -EDGE, M1_DRP - 0.4, p_span, M1_DRP + 0.4)
+box("m2", -EDGE, M1_SRCP - M1_BAND, p_span, M1_SRCP + M1_BAND)
+box("m2", -p_span, M1_SRCN - M1_BAND, EDGE, M1_SRCN + M1_BAND)
+box("m2", -p_span, M1_DRN - M1_BAND, EDGE, M1_DRN + M1_BAND)
+box("m2", -EDGE, M1_DRP - M1_BAND, p_span, M1_DRP + M1_BAND)
 label("m2", "srcp", -EDGE + 0.3, M1_SRCP)
 label("m2", "drp", -EDGE + 0.3, M1_DRP)
 label("m2", "srcn", EDGE - 0.3, M1_SRCN)
@@ -221,7 +224,7 @@ box("m2", -p_seg.center - 0.3, GN_LINE - 0.2, GATE_STACK + 0.5, GN_LINE + 0.2)
 # ----------------------------------------------------------------------------
 CIN_BOTTOM = -55.0
 FEED_X     = 20.75
-FEED_BOTTOM = -57.0
+FEED_BOTTOM = -58.5
 for side, gate_line, name in ((-1, GP_LINE, "inp"), (1, GN_LINE, "inn")):
     cin_left = 22.5 if side > 0 else -22.5 - CIN_SIDE
     place("cmim", cin_left, CIN_BOTTOM, {"w": f"{CIN_SIDE}u", "l": f"{CIN_SIDE}u"})
@@ -266,13 +269,14 @@ for side, gate_line, drain_band in ((-1, GP_LINE, M1_DRN), (1, GN_LINE, M1_DRP))
     tab_y = CN_BOTTOM - 1.3
     box("m5", cn_mid_x - 0.5, tab_y - 0.5, cn_mid_x + 0.5, CN_BOTTOM)
     stack(cn_mid_x, tab_y, "m3", "m5")
-    box("m3", cn_mid_x - 0.25, M1_DRN - 0.4, cn_mid_x + 0.25, tab_y)
+    box("m3", cn_mid_x - 0.25, M1_DRN - M1_BAND, cn_mid_x + 0.25, tab_y)
     square("via2", cn_mid_x, drain_band, 0.095)
 
 # ----------------------------------------------------------------------------
 # Cascode row: D, M3, M4, M2, M4, M3 per half
 # ----------------------------------------------------------------------------
-CAS_SRC, CAS_VDD, CAS_OUT = 0.60, 2.00, 3.40
+CAS_SRC, CAS_VDD, CAS_OUT = 0.50, 1.90, 3.30
+CAS_BAND = 0.3
 VCAS_LINE, STEERB_LINE, STEER_LINE = CAS_Y - 1.3, CAS_Y - 2.1, CAS_Y - 2.9
 
 cas_pitch = CAS_LENGTH + 0.38
@@ -294,11 +298,11 @@ for side in (-1, 1):
 
 # bands and gate lines
 for side, source, output in ((-1, "casp", "outp"), (1, "casn", "outn")):
-    box("m2", side * 0.5, CAS_Y + CAS_SRC - 0.45, side * EDGE, CAS_Y + CAS_SRC + 0.45)
-    box("m2", side * 0.5, CAS_Y + CAS_OUT - 0.45, side * EDGE, CAS_Y + CAS_OUT + 0.45)
+    box("m2", side * 0.5, CAS_Y + CAS_SRC - CAS_BAND, side * EDGE, CAS_Y + CAS_SRC + CAS_BAND)
+    box("m2", side * 0.5, CAS_Y + CAS_OUT - CAS_BAND, side * EDGE, CAS_Y + CAS_OUT + CAS_BAND)
     label("m2", source, side * (EDGE - 0.3), CAS_Y + CAS_SRC)
     label("m2", output, side * (EDGE - 0.3), CAS_Y + CAS_OUT)
-box("m2", -EDGE, CAS_Y + CAS_VDD - 0.45, EDGE, CAS_Y + CAS_VDD + 0.45)
+box("m2", -EDGE, CAS_Y + CAS_VDD - CAS_BAND, EDGE, CAS_Y + CAS_VDD + CAS_BAND)
 label("m2", "vdd", -EDGE + 0.3, CAS_Y + CAS_VDD)
 for line, name in ((VCAS_LINE, "vcas"), (STEERB_LINE, "steer_b"), (STEER_LINE, "steer")):
     box("m2", -EDGE, line - 0.2, EDGE, line + 0.2)
