@@ -51,6 +51,7 @@ clean:
 # ----------------------------------------------------------------------------
 # sp, op and gsel always run both ranges, because the step, the cascode
 # shift and the two edges need them. RANGE picks the range of the others.
+# These runs keep lna_core on its schematic; make pex runs the drawn core.
 BENCHES    := sp noise op gsel function p1db
 ONE_RANGE  := noise function p1db
 GSEL_high  := 1
@@ -61,7 +62,7 @@ typ: netlist venv
 	  at=""; \
 	  case " $(ONE_RANGE) " in *" $$bench "*) \
 	    [ -n "$(GSEL_$(RANGE))" ] && at="--at gsel=$(GSEL_$(RANGE))";; esac; \
-	  signoff sim signoff/lna.toml $$bench --corner typ $$at || exit 1; \
+	  signoff sim signoff/lna.toml $$bench --corner typ --schematic $$at || exit 1; \
 	done
 
 # ----------------------------------------------------------------------------
@@ -88,10 +89,26 @@ GDS        := build/gds
 KLAYOUT    := ulimit -v 4000000; KLAYOUT_PATH=$(PDK_ROOT)/ihp-sg13g2/libs.tech/klayout \
               timeout -s KILL 300 klayout -zz
 
-.PHONY: core
+.PHONY: core pex
 
 core: $(GDS)/lna_core.gds
 
 $(GDS)/lna_core.gds: layout/lna_core.py
 	@mkdir -p $(GDS)
 	$(KLAYOUT) -r layout/lna_core.py
+
+# signoff extract writes the project's netlist once lna_core.toml names one,
+# so Magic's own extraction is taken through a copy without that key.
+PEX        := build/pex
+
+pex: core netlist venv
+	@mkdir -p $(PEX)
+	grep -v '^extracted' signoff/lna_core.toml > $(PEX)/magic.toml
+	signoff extract $(PEX)/magic.toml lna_core
+	cp build/extracted/lna_core.spice $(PEX)/lna_core.magic.spice
+	$(PYTHON) layout/extracted.py $(NETLIST)/lna_core.spice $(PEX)/lna_core.magic.spice \
+	  $(PEX)/lna_core.spice
+	@for bench in $(BENCHES); do \
+	  echo "== $$bench, typ, extracted lna_core ($(PEX)/lna_core.spice)"; \
+	  signoff sim signoff/lna.toml $$bench --corner typ || exit 1; \
+	done

@@ -19,7 +19,7 @@ M34_SEGMENT   = 18       # M3 and M4 each in two segments per half
 DUMMY_FINGERS = 2
 CIN_SIDE      = 40.0     # 2.4 pF DC block
 CTANK_SIDE    = 26.5     # tank capacitor
-CN_SIDE       = 3.5      # neutralisation, a quarter of Cgd1
+CN_SIDE       = 2.5      # neutralisation, an eighth of Cgd1
 RFEED_WIDTH   = 0.5      # rppd gate feed body
 RFEED_LENGTH  = 50.0
 

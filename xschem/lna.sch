@@ -72,12 +72,12 @@ C {ind_q.sym} 1300 500 0 0 {name=Lisn l=0.4n q=10}
 C {devices/lab_pin.sym} 1300 470 0 1 {name=l39 lab=drn}
 C {devices/lab_pin.sym} 1300 530 0 1 {name=l40 lab=casn}
 C {devices/lab_pin.sym} 1280 500 0 0 {name=l41 lab=vss}
-C {ind_q.sym} 1000 700 0 0 {name=Lsp l=1n q=10}
+C {ind_q.sym} 1000 700 0 0 {name=Lsp l=1.6n q=10}
 C {devices/lab_pin.sym} 1000 670 0 1 {name=l42 lab=srcp}
 C {devices/lab_pin.sym} 1000 730 0 1 {name=l43 lab=vss}
 C {devices/lab_pin.sym} 980 700 0 0 {name=l44 lab=vss}
 T {Re Zin of 50 ohm behind the pad capacitance} 1040 690 0 0 0.2 0.2 {}
-C {ind_q.sym} 1300 700 0 0 {name=Lsn l=1n q=10}
+C {ind_q.sym} 1300 700 0 0 {name=Lsn l=1.6n q=10}
 C {devices/lab_pin.sym} 1300 670 0 1 {name=l45 lab=srcn}
 C {devices/lab_pin.sym} 1300 730 0 1 {name=l46 lab=vss}
 C {devices/lab_pin.sym} 1280 700 0 0 {name=l47 lab=vss}

@@ -11,7 +11,7 @@ T {Positive half} 0 -60 0 0 0.4 0.4 {}
 T {Negative half} 1400 -60 0 0 0.4 0.4 {}
 T {Cascode node shared by main, steering and tank cascodes} 0 0 0 0 0.25 0.25 {}
 T {Input, gate feed and neutralisation} 0 400 0 0 0.25 0.25 {}
-T {Cn is a quarter of Cgd1 on purpose. With full cancellation
+T {Cn is about an eighth of Cgd1 on purpose. With full cancellation
 Re Zin falls to about 22 ohm per side behind the pad, and the
 residual Cgd1 feedback into the capacitive cascode node supplies
 the missing real part. Lis must stay at 0.5 nH or less so that
@@ -75,11 +75,11 @@ C {devices/lab_pin.sym} 720 580 0 1 {name=l21 lab=srcp}
 C {devices/lab_pin.sym} 720 550 0 1 {name=l22 lab=vss}
 T {3.5 mA at 22 uA/um, Cgs with the
 150 fF pad sets input Q near 2} 640 610 0 0 0.2 0.2 {}
-C {sg13g2_pr/cap_cmim.sym} 1000 550 0 0 {name=CNP model=cap_cmim w=3.5e-6 l=3.5e-6 m=1 spiceprefix=X}
+C {sg13g2_pr/cap_cmim.sym} 1000 550 0 0 {name=CNP model=cap_cmim w=2.5e-6 l=2.5e-6 m=1 spiceprefix=X}
 C {devices/lab_pin.sym} 1000 520 0 1 {name=l23 lab=gp}
 C {devices/lab_pin.sym} 1000 580 0 1 {name=l24 lab=drn}
-T {19 fF, a quarter of Cgd1,
-see note below} 940 610 0 0 0.2 0.2 {}
+T {about 10 fF, an eighth of Cgd1,
+set on the extracted core} 940 610 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_nmos.sym} 1500 150 0 0 {name=M2N l=0.26u w=48u ng=12 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {devices/lab_pin.sym} 1520 120 0 1 {name=l31 lab=outn}
 C {devices/lab_pin.sym} 1480 150 0 0 {name=l32 lab=vcas}
@@ -116,7 +116,7 @@ C {devices/lab_pin.sym} 2080 550 0 0 {name=l50 lab=gn}
 C {devices/lab_pin.sym} 2120 580 0 1 {name=l51 lab=srcn}
 C {devices/lab_pin.sym} 2120 550 0 1 {name=l52 lab=vss}
 T {same as M1P} 2040 610 0 0 0.2 0.2 {}
-C {sg13g2_pr/cap_cmim.sym} 2400 550 0 0 {name=CNN model=cap_cmim w=3.5e-6 l=3.5e-6 m=1 spiceprefix=X}
+C {sg13g2_pr/cap_cmim.sym} 2400 550 0 0 {name=CNN model=cap_cmim w=2.5e-6 l=2.5e-6 m=1 spiceprefix=X}
 C {devices/lab_pin.sym} 2400 520 0 1 {name=l53 lab=gn}
 C {devices/lab_pin.sym} 2400 580 0 1 {name=l54 lab=drp}
 T {same as CNP} 2340 610 0 0 0.2 0.2 {}
