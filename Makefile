@@ -89,7 +89,7 @@ GDS        := build/gds
 KLAYOUT    := ulimit -v 4000000; KLAYOUT_PATH=$(PDK_ROOT)/ihp-sg13g2/libs.tech/klayout \
               timeout -s KILL 300 klayout -zz
 
-.PHONY: core pex
+.PHONY: core pex m1y
 
 core: $(GDS)/lna_core.gds
 
@@ -112,3 +112,9 @@ pex: core netlist venv
 	  echo "== $$bench, typ, extracted lna_core ($(PEX)/lna_core.spice)"; \
 	  signoff sim signoff/lna.toml $$bench --corner typ || exit 1; \
 	done
+
+# Y-parameters of M1 in four netlist forms, for the extraction datasheet
+m1y: pex
+	$(PYTHON) layout/m1_forms.py $(NETLIST)/lna_core.spice $(PEX)/lna_core.magic.spice build/m1y
+	cp $(PDK_ROOT)/ihp-sg13g2/libs.tech/ngspice/.spiceinit build/m1y/
+	cd build/m1y && ngspice -b ../../benches/m1_y.sp | grep ' = '
