@@ -89,7 +89,7 @@ GDS        := build/gds
 KLAYOUT    := ulimit -v 4000000; KLAYOUT_PATH=$(PDK_ROOT)/ihp-sg13g2/libs.tech/klayout \
               timeout -s KILL 300 klayout -zz
 
-.PHONY: core pex m1y
+.PHONY: core pex m1y png
 
 core: $(GDS)/lna_core.gds
 
@@ -118,3 +118,9 @@ m1y: pex
 	$(PYTHON) layout/m1_forms.py $(NETLIST)/lna_core.spice $(PEX)/lna_core.magic.spice build/m1y
 	cp $(PDK_ROOT)/ihp-sg13g2/libs.tech/ngspice/.spiceinit build/m1y/
 	cd build/m1y && ngspice -b ../../benches/m1_y.sp | grep ' = '
+
+# Picture of the drawn core for the documents
+png: doc/lna_core_layout.png
+
+doc/lna_core_layout.png: $(GDS)/lna_core.gds layout/lna_core_png.py
+	$(KLAYOUT) -r layout/lna_core_png.py
