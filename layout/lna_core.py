@@ -214,10 +214,13 @@ label("m2", "drp", -EDGE + 0.3, M1_DRP)
 label("m2", "srcn", EDGE - 0.3, M1_SRCN)
 label("m2", "drn", EDGE - 0.3, M1_DRN)
 
-# gate lines, mirror images of each other, 2 um apart
+# Gate lines, mirror images of each other, 2 um apart. The gn line runs on
+# past its stack because the outer M1P segments see more fringe to the
+# dummies, and the extra length brings gn level with gp.
 GATE_STACK = 24.5
+GN_BALANCE = 14.0
 box("m2", -GATE_STACK - 0.5, GP_LINE - 0.2, p_seg.center + 0.3, GP_LINE + 0.2)
-box("m2", -p_seg.center - 0.3, GN_LINE - 0.2, GATE_STACK + 0.5, GN_LINE + 0.2)
+box("m2", -p_seg.center - 0.3, GN_LINE - 0.2, GATE_STACK + 0.5 + GN_BALANCE, GN_LINE + 0.2)
 
 # ----------------------------------------------------------------------------
 # Input: Cin and rppd feeds
