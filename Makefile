@@ -70,7 +70,7 @@ typ: netlist venv
 # ----------------------------------------------------------------------------
 CONFIGS    := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 
-check: netlist venv
+check: netlist venv extracted
 	$(PYTHON) -m pytest -q tests
 	@echo "Pending items (signoff/pending):"; sed 's/^/  /' signoff/pending
 	@for config in $(CONFIGS); do \
@@ -89,7 +89,7 @@ GDS        := build/gds
 KLAYOUT    := ulimit -v 4000000; KLAYOUT_PATH=$(PDK_ROOT)/ihp-sg13g2/libs.tech/klayout \
               timeout -s KILL 300 klayout -zz
 
-.PHONY: core pex m1y png
+.PHONY: core extracted pex m1y png
 
 core: $(GDS)/lna_core.gds
 
@@ -101,20 +101,24 @@ $(GDS)/lna_core.gds: layout/lna_core.py
 # so Magic's own extraction is taken through a copy without that key.
 PEX        := build/pex
 
-pex: core netlist venv
+extracted: $(PEX)/lna_core.spice
+
+$(PEX)/lna_core.spice: $(GDS)/lna_core.gds $(NETLIST)/lna_core.spice layout/extracted.py \
+                       signoff/lna_core.toml $(VENV)/ready
 	@mkdir -p $(PEX)
 	grep -v '^extracted' signoff/lna_core.toml > $(PEX)/magic.toml
 	signoff extract $(PEX)/magic.toml lna_core
 	cp build/extracted/lna_core.spice $(PEX)/lna_core.magic.spice
-	$(PYTHON) layout/extracted.py $(NETLIST)/lna_core.spice $(PEX)/lna_core.magic.spice \
-	  $(PEX)/lna_core.spice
+	$(PYTHON) layout/extracted.py $(NETLIST)/lna_core.spice $(PEX)/lna_core.magic.spice $@
+
+pex: extracted netlist venv
 	@for bench in $(BENCHES); do \
 	  echo "== $$bench, typ, extracted lna_core ($(PEX)/lna_core.spice)"; \
 	  signoff sim signoff/lna.toml $$bench --corner typ || exit 1; \
 	done
 
 # Y-parameters of M1 in four netlist forms, for the extraction datasheet
-m1y: pex
+m1y: extracted
 	$(PYTHON) layout/m1_forms.py $(NETLIST)/lna_core.spice $(PEX)/lna_core.magic.spice build/m1y
 	cp $(PDK_ROOT)/ihp-sg13g2/libs.tech/ngspice/.spiceinit build/m1y/
 	cd build/m1y && ngspice -b ../../benches/m1_y.sp | grep ' = '
