@@ -162,9 +162,8 @@ label("m1", "vss", -EDGE + 0.3, 10.0)
 # ----------------------------------------------------------------------------
 # M1 row: D, M1P, M1N, M1N, M1P, D
 # ----------------------------------------------------------------------------
-# Metal2 bands over the actives, heights from the bottom of the active
-# Sources sit outside the drains, so that no source band runs beside its
-# own half's drain band beyond the row.
+# Metal2 band heights over the actives. Sources sit outside the drains, so
+# that no source band runs beside its own half's drain band beyond the row.
 M1_SRCP, M1_DRN, M1_DRP, M1_SRCN = 0.45, 1.65, 2.85, 4.05
 M1_BAND = 0.3
 GP_LINE, GN_LINE = -2.2, -4.2
@@ -214,8 +213,7 @@ label("m2", "drp", -EDGE + 0.3, M1_DRP)
 label("m2", "srcn", EDGE - 0.3, M1_SRCN)
 label("m2", "drn", EDGE - 0.3, M1_DRN)
 
-# Gate lines, mirror images of each other, 2 um apart. The gn line runs on
-# past its stack because the outer M1P segments see more fringe to the
+# Gate lines 2 um apart. The gn line runs on past its stack because the outer M1P segments see more fringe to the
 # dummies, and the extra length brings gn level with gp.
 GATE_STACK = 24.5
 GN_BALANCE = 14.0
@@ -225,8 +223,8 @@ box("m2", -p_seg.center - 0.3, GN_LINE - 0.2, GATE_STACK + 0.5 + GN_BALANCE, GN_
 # ----------------------------------------------------------------------------
 # Input: Cin and rppd feeds
 # ----------------------------------------------------------------------------
-CIN_BOTTOM = -55.0
-FEED_X     = 20.75
+CIN_BOTTOM  = -55.0
+FEED_X      = 20.75
 FEED_BOTTOM = -58.5
 for side, gate_line, name in ((-1, GP_LINE, "inp"), (1, GN_LINE, "inn")):
     cin_left = 22.5 if side > 0 else -22.5 - CIN_SIDE
