@@ -165,11 +165,11 @@ fn is the function bench. Every K and delta row holds at these corners.
 
 The run times below were measured on this machine, one ngspice thread.
 
-==============================================  ========
+============================================  ========
 Step                                          Time
-==============================================  ========
+============================================  ========
 make core                                     2.3 s
-make extracted, clean build (core included)  3.4 s
+make extracted, clean build, core included    3.4 s
 sp bench, one corner, extracted core          2.2 s
 function bench, one corner, extracted core    28 s
 make pex (all benches at typ, mismatch)       175 s
