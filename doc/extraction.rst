@@ -106,7 +106,8 @@ Merged, pre_layout = 0                -8.3         28.14        1.77
 ====================================  ===========  ===========  =========
 
 The second and third rows were run with the named netlist copied over
-build/pex/lna_core.spice, high range, default pad. Both signoff/lna.toml
+build/pex/lna_core.spice, high range, default pad, on the layout as it
+was before the gn line was lengthened (about 1 fF less on gn). Both signoff/lna.toml
 and signoff/lna_core.toml name build/pex/lna_core.spice as the extracted
 lna_core, so the two configurations simulate the same core.
 
