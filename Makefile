@@ -51,6 +51,7 @@ clean:
 # ----------------------------------------------------------------------------
 # sp, op and gsel always run both ranges, because the step, the cascode
 # shift and the two edges need them. RANGE picks the range of the others.
+# These runs keep lna_core on its schematic; make pex runs the drawn core.
 BENCHES    := sp noise op gsel function p1db
 ONE_RANGE  := noise function p1db
 GSEL_high  := 1
@@ -61,7 +62,7 @@ typ: netlist venv
 	  at=""; \
 	  case " $(ONE_RANGE) " in *" $$bench "*) \
 	    [ -n "$(GSEL_$(RANGE))" ] && at="--at gsel=$(GSEL_$(RANGE))";; esac; \
-	  signoff sim signoff/lna.toml $$bench --corner typ $$at || exit 1; \
+	  signoff sim signoff/lna.toml $$bench --corner typ --schematic $$at || exit 1; \
 	done
 
 # ----------------------------------------------------------------------------
@@ -69,7 +70,7 @@ typ: netlist venv
 # ----------------------------------------------------------------------------
 CONFIGS    := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 
-check: netlist venv
+check: netlist venv extracted
 	$(PYTHON) -m pytest -q tests
 	@echo "Pending items (signoff/pending):"; sed 's/^/  /' signoff/pending
 	@for config in $(CONFIGS); do \
@@ -91,3 +92,52 @@ netlist: $(LOOPS)
 
 $(NETLIST)/lna_bias_loop_%.spice: $(NETLIST)/lna.spice $(NETLIST)/lna_bias.spice benches/loop_probe.py
 	python3 benches/loop_probe.py $(NETLIST)/lna.spice $(NETLIST)/lna_bias.spice $@ --loop $* $(LOOP_$*)
+
+# ----------------------------------------------------------------------------
+# Drawn core
+# ----------------------------------------------------------------------------
+# KLayout is held to 4 GB and killed after five minutes, because a PCell
+# parameter given without its unit can make it grow without bound.
+GDS        := build/gds
+KLAYOUT    := ulimit -v 4000000; KLAYOUT_PATH=$(PDK_ROOT)/ihp-sg13g2/libs.tech/klayout \
+              timeout -s KILL 300 klayout -zz
+
+.PHONY: core extracted pex m1y png
+
+core: $(GDS)/lna_core.gds
+
+$(GDS)/lna_core.gds: layout/lna_core.py
+	@mkdir -p $(GDS)
+	$(KLAYOUT) -r layout/lna_core.py
+
+# signoff extract writes the project's netlist once lna_core.toml names one,
+# so Magic's own extraction is taken through a copy without that key.
+PEX        := build/pex
+
+extracted: $(PEX)/lna_core.spice
+
+$(PEX)/lna_core.spice: $(GDS)/lna_core.gds $(NETLIST)/lna_core.spice layout/extracted.py \
+                       signoff/lna_core.toml $(VENV)/ready
+	@mkdir -p $(PEX)
+	grep -v '^extracted' signoff/lna_core.toml > $(PEX)/magic.toml
+	signoff extract $(PEX)/magic.toml lna_core
+	cp build/extracted/lna_core.spice $(PEX)/lna_core.magic.spice
+	$(PYTHON) layout/extracted.py $(NETLIST)/lna_core.spice $(PEX)/lna_core.magic.spice $@
+
+pex: extracted netlist venv
+	@for bench in $(BENCHES); do \
+	  echo "== $$bench, typ, extracted lna_core ($(PEX)/lna_core.spice)"; \
+	  signoff sim signoff/lna.toml $$bench --corner typ || exit 1; \
+	done
+
+# Y-parameters of M1 in four netlist forms, for the extraction datasheet
+m1y: extracted
+	$(PYTHON) layout/m1_forms.py $(NETLIST)/lna_core.spice $(PEX)/lna_core.magic.spice build/m1y
+	cp $(PDK_ROOT)/ihp-sg13g2/libs.tech/ngspice/.spiceinit build/m1y/
+	cd build/m1y && ngspice -b ../../benches/m1_y.sp | grep ' = '
+
+# Picture of the drawn core for the documents
+png: doc/lna_core_layout.png
+
+doc/lna_core_layout.png: $(GDS)/lna_core.gds layout/lna_core_png.py
+	$(KLAYOUT) -r layout/lna_core_png.py
