@@ -72,6 +72,7 @@ CONFIGS    := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 
 check: netlist venv extracted
 	$(PYTHON) -m pytest -q tests
+	$(MAKE) --no-print-directory rules
 	@echo "Pending items (signoff/pending):"; sed 's/^/  /' signoff/pending
 	@for config in $(CONFIGS); do \
 	  signoff run $$config | tee build/signoff-$$(basename $$config .toml).log; \
@@ -102,7 +103,7 @@ GDS        := build/gds
 KLAYOUT    := ulimit -v 4000000; KLAYOUT_PATH=$(PDK_ROOT)/ihp-sg13g2/libs.tech/klayout \
               timeout -s KILL 300 klayout -zz
 
-.PHONY: core extracted pex m1y png
+.PHONY: core extracted pex m1y png rules
 
 core: $(GDS)/lna_core.gds
 
@@ -135,6 +136,11 @@ m1y: extracted
 	$(PYTHON) layout/m1_forms.py $(NETLIST)/lna_core.spice $(PEX)/lna_core.magic.spice build/m1y
 	cp $(PDK_ROOT)/ihp-sg13g2/libs.tech/ngspice/.spiceinit build/m1y/
 	cd build/m1y && ngspice -b ../../benches/m1_y.sp | grep ' = '
+
+# LU.b and wide-line spacing, measured by the project's own script as well
+# as by the kit's deck in signoff
+rules: $(GDS)/lna_core.gds $(VENV)/ready
+	$(PYTHON) -m lagstep_lna.layout_rules $(GDS)/lna_core.gds lna_core
 
 # Picture of the drawn core for the documents
 png: doc/lna_core_layout.png
