@@ -76,7 +76,7 @@ C {ind_q.sym} 1000 700 0 0 {name=Lsp l=1.6n q=10}
 C {devices/lab_pin.sym} 1000 670 0 1 {name=l42 lab=srcp}
 C {devices/lab_pin.sym} 1000 730 0 1 {name=l43 lab=vss}
 C {devices/lab_pin.sym} 980 700 0 0 {name=l44 lab=vss}
-T {Re Zin near 106 ohm at each pin, which the pad and Lg bring to 50 ohm} 1040 690 0 0 0.2 0.2 {}
+T {Re Zin near 113 ohm at each pin on the drawn core, which the pad and Lg bring to 50 ohm} 1040 690 0 0 0.2 0.2 {}
 C {ind_q.sym} 1300 700 0 0 {name=Lsn l=1.6n q=10}
 C {devices/lab_pin.sym} 1300 670 0 1 {name=l45 lab=srcn}
 C {devices/lab_pin.sym} 1300 730 0 1 {name=l46 lab=vss}
