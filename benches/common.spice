@@ -6,12 +6,29 @@
 * Nodes rfp and rfn are the board side of the off-chip Lg. Each bench drives
 * them from its own source or port.
 
-.param lg      = 9.85n
-.param cpad    = 90f
-.param tramp   = 20n
-.param gsel    = 1
-.param gsel_t1 = 1
-.param gsel_t2 = 2
+.param lg          = 9.85n
+.param cpad        = 90f
+.param ramp_time   = 20n
+.param gsel        = 1
+.param gsel_t1     = 1
+.param gsel_t2     = 2
+
+* Supply and reference sources still read the old name of the ramp time.
+.param tramp       = {ramp_time}
+
+* ----------------------------------------------------------------------------
+* Readings after power-up
+* ----------------------------------------------------------------------------
+* Every tone, edge or kick starts at settle_time, once the supply current
+* is within 1% of its final value at every corner (bias_settle bench). The
+* transient benches cap the step at 1 ns before it and run with trtol=1, so
+* power-up costs little and the tone gets steps of about 7 ps.
+.param settle_time = 1u
+.csparam settle    = {settle_time}
+
+* Single-range benches write gsel_level to range.txt, so each figure is
+* named for the range that was run.
+.csparam gsel_level = {gsel}
 
 * ----------------------------------------------------------------------------
 * Input match, off-chip Lg, bondwire and pad
@@ -53,9 +70,9 @@ Cref   vdd iref 0.2p
 * ----------------------------------------------------------------------------
 * Gain select, 1 kohm source with 100 ps edges
 * ----------------------------------------------------------------------------
-* gsel holds its level unless gsel_t1 and gsel_t2 fall inside the run; at
+* gsel holds its level unless gsel_t1 and gsel_t2 fall inside the run. At
 * each of them it steps to the other level.
 Vgsel  gsel_drv 0 dc {gsel*vdd}
-+      pwl(0 0 {tramp} {gsel*vdd} {gsel_t1} {gsel*vdd} {gsel_t1+100p} {(1-gsel)*vdd}
++      pwl(0 0 {ramp_time} {gsel*vdd} {gsel_t1} {gsel*vdd} {gsel_t1+100p} {(1-gsel)*vdd}
 +          {gsel_t2} {(1-gsel)*vdd} {gsel_t2+100p} {gsel*vdd})
 Rgsel  gsel_drv gsel 1k

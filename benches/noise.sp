@@ -1,4 +1,4 @@
-lna noise bench: noise figure at 2.45 GHz, high range
+lna noise bench: noise figure at 2.45 GHz in the range set by gsel
 
 * ============================================================================
 * noise.sp  noise figure bench
@@ -15,6 +15,7 @@ Vemf emfp 0 dc 0 ac 1
 .options sparse
 .control
 set num_threads=1
+wrdata range.txt gsel_level
 noise v(outp, outn) Vemf lin 1 2.45G 2.45G 1
 setplot noise1
 wrdata noise.txt inoise_spectrum

@@ -1,7 +1,7 @@
 lna p1db bench: input 1 dB compression in the low range
 
 * ============================================================================
-* p1db.sp  stepped-power transient, low range
+* p1db.sp  stepped-power transient, low range unless gsel is set
 * ============================================================================
 .include benches/common.spice
 .include benches/source.spice
@@ -10,22 +10,26 @@ lna p1db bench: input 1 dB compression in the low range
 * ----------------------------------------------------------------------------
 * Tone stepped in power
 * ----------------------------------------------------------------------------
-* From -36 dBm, 2 dB up every 8 ns from 400 ns, once the gate feeds have
-* settled, and held at +4 dBm. 4.472 mV of half EMF is -40 dBm available.
-.param pstart = -36
-.param pstop  = 4
-Bamp amp 0 v = 4.472m * pow(10, (min({pstart} + 2 * floor(max(time - 400n, 0) / 8n), {pstop}) + 40) / 20)
-Bemf emfp 0 v = v(amp) * sin(2 * pi * 2.45G * time)
+* The tone starts at settle_time at -36 dBm and steps 2 dB up every 8 ns
+* from 16 ns later, held at +4 dBm. The first step is longer, so the tank
+* has filled before the first reading. 4.472 mV of half EMF is -40 dBm
+* available.
+.param power_start = -36
+.param power_stop  = 4
+Bamp amp 0 v = 4.472m * pow(10, (min({power_start} + 2 * floor(max(time - {settle_time} - 16n, 0) / 8n), {power_stop}) + 40) / 20)
+Bemf emfp 0 v = v(amp) * sin(2 * pi * 2.45G * (time - {settle_time})) * (time >= {settle_time})
 
 * ----------------------------------------------------------------------------
 * Analyses
 * ----------------------------------------------------------------------------
-.options method=gear reltol=1e-4
+.options method=gear reltol=1e-4 trtol=1
 .control
 set num_threads=1
 save v(outp) v(outn) v(emfp) v(amp)
-tran 10p 576n 0 10p
+let stop = settle + 192n
+tran 10p $&stop 0 1n
 let output = v(outp) - v(outn)
 wrdata p1db.txt output v(emfp) v(amp)
+wrdata range.txt gsel_level
 .endc
 .end

@@ -8,8 +8,8 @@ from pathlib import Path
 
 import numpy as np
 
-from . import compression, noise, settling, sparams, tone
-from .tables import MeasureError, read_vectors
+from . import compression, kick, noise, overload, settling, sparams, tone
+from .tables import MeasureError, read_range, read_vectors
 
 F0 = 2.45e9
 BAND = (2.40e9, 2.50e9)
@@ -88,7 +88,8 @@ def measure_noise(folder):
     figures = Figures()
     frequency, (inoise,) = read_vectors(folder / "noise.txt", 1)
     value = sparams.at(frequency, inoise, F0)
-    figures.add("nf_high_db", noise.noise_figure_db(value, SOURCE_OHM), "dB")
+    mode = read_range(folder)
+    figures.add(f"nf_{mode}_db", noise.noise_figure_db(value, SOURCE_OHM), "dB")
     return figures
 
 
@@ -100,7 +101,8 @@ def measure_function(folder, window=20e-9):
     time, (output, emf) = read_vectors(folder / "function.txt", 2)
     start, stop = time[-1] - window, time[-1]
     gain = abs(tone.phasor(time, output, F0, start, stop)) / abs(tone.phasor(time, emf, F0, start, stop))
-    figures.add("gain_high_db", 20.0 * np.log10(gain), "dB")
+    mode = read_range(folder)
+    figures.add(f"gain_{mode}_db", 20.0 * np.log10(gain), "dB")
     return figures
 
 
@@ -147,7 +149,51 @@ def measure_p1db(folder, window=2e-9):
         steps.append((10.0 * np.log10(power_w / 1e-3), 20.0 * np.log10(gain)))
     steps = np.array(steps)
     steps = steps[np.argsort(steps[:, 0])]
-    figures.add("p1db_low_dbm", compression.p1db(steps[:, 0], steps[:, 1]), "dBm")
+    mode = read_range(folder)
+    figures.add(f"p1db_{mode}_dbm", compression.p1db(steps[:, 0], steps[:, 1]), "dBm")
+    return figures
+
+
+# ----------------------------------------------------------------------------
+# Power-up, common-mode kick and overload benches
+# ----------------------------------------------------------------------------
+def measure_bias_settle(folder, ramp_s=20e-9):
+    figures = Figures()
+    time, (supply, vbias, vcas) = read_vectors(folder / "bias_settle.txt", 3)
+    figures.add("supply_settle_ns", settling.level_settle_time(time, supply, ramp_s) * 1e9, "ns")
+    figures.add("vbias_settle_ns", settling.level_settle_time(time, vbias, ramp_s) * 1e9, "ns")
+    figures.add("vcas_settle_ns", settling.level_settle_time(time, vcas, ramp_s) * 1e9, "ns")
+    return figures
+
+
+KICK_CASES = ("terminated", "shorted", "open")
+
+
+def measure_cm_kick(folder):
+    figures = Figures()
+    worst = None
+    for mode in ("high", "low"):
+        for case in KICK_CASES:
+            time, (common, pulse) = read_vectors(folder / f"cm_kick_{mode}_{case}.txt", 2)
+            moving = np.flatnonzero(pulse > 0.5 * np.max(pulse))
+            if moving.size == 0:
+                raise MeasureError(f"no kick in cm_kick_{mode}_{case}.txt")
+            ringing, first = kick.ringing_db(time, common, time[moving[0]])
+            figures.add(f"cm_first_{mode}_{case}_mv", first * 1e3, "mV")
+            figures.add(f"cm_ring_{mode}_{case}_db", ringing, "dB")
+            worst = ringing if worst is None else max(worst, ringing)
+    figures.add("cm_ring_db", worst, "dB")
+    return figures
+
+
+def measure_overload(folder):
+    figures = Figures()
+    time, (output, emf, level) = read_vectors(folder / "overload.txt", 3)
+    mode = read_range(folder)
+    recovery, gain, drop = overload.recovery_time(time, output, emf, level, F0)
+    figures.add(f"gain_before_{mode}_db", gain, "dB")
+    figures.add(f"drop_5ns_{mode}_db", drop, "dB")
+    figures.add("recovery_ns", recovery * 1e9, "ns")
     return figures
 
 
@@ -157,6 +203,9 @@ BENCHES = {
     "function": measure_function,
     "gsel": measure_gsel,
     "p1db": measure_p1db,
+    "bias_settle": measure_bias_settle,
+    "cm_kick": measure_cm_kick,
+    "overload": measure_overload,
 }
 
 

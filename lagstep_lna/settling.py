@@ -41,3 +41,29 @@ def worst_settle(time, output, frequency, edges, end):
     times = [settle_time(time, output, frequency, edge, stop)[0]
              for edge, stop in zip(edges, bounds)]
     return max(times), times
+
+
+def level_settle_time(time, values, start, share=0.01, final_s=100e-9):
+    """Time from start until values stay within share of their final level.
+
+    The final level is the mean over the last final_s of the run.
+    """
+    tail = time >= time[-1] - final_s
+    if tail.sum() < 4:
+        raise MeasureError("too few points to take the final level")
+    final = np.mean(values[tail])
+    if final == 0:
+        raise MeasureError("final level is zero")
+
+    error = np.abs(values / final - 1.0)
+    outside = np.flatnonzero((error > share) & (time >= start))
+    if outside.size == 0:
+        return 0.0
+    last = outside[-1]
+    if time[last] >= time[-1] - final_s:
+        raise MeasureError("not settled before the end of the run")
+
+    low, high = error[last], error[last + 1]
+    part = (low - share) / (low - high)
+    crossing = time[last] + part * (time[last + 1] - time[last])
+    return max(crossing - start, 0.0)

@@ -58,3 +58,18 @@ def read_vectors(path, count, complex_values=False):
     if np.any(np.diff(scale) <= 0):
         raise MeasureError(f"{path}: scale not increasing")
     return scale, vectors
+
+
+GAIN_RANGES = {0: "low", 1: "high"}
+
+
+def read_range(folder):
+    """Gain range of a run, from the gsel level its deck wrote to range.txt."""
+    table = read_table(Path(folder) / "range.txt", 2)
+    if table.shape[0] != 1:
+        raise MeasureError(f"{folder}/range.txt: {table.shape[0]} rows, expected 1")
+    level = table[0, 1]
+    for value, name in GAIN_RANGES.items():
+        if level == value:
+            return name
+    raise MeasureError(f"{folder}/range.txt: gsel {level:g} is neither 0 nor 1")

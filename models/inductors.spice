@@ -7,10 +7,10 @@
 * circuit temperature. On-chip spirals use q = 10, the off-chip Lg q = 30.
 
 .subckt ind_q a b sub l=1n q=10
-.param rser = {2*3.14159265*2.45e9*l/q}
-.param cend = {2.5e-15*l/1e-9}
+.param series_resistance = {2*3.14159265*2.45e9*l/q}
+.param end_capacitance   = {2.5e-15*l/1e-9}
 Lcore a   mid {l}
-Rloss mid b   {rser}
-Ca    a   sub {cend}
-Cb    b   sub {cend}
+Rloss mid b   {series_resistance}
+Ca    a   sub {end_capacitance}
+Cb    b   sub {end_capacitance}
 .ends ind_q
