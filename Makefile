@@ -16,7 +16,7 @@ endif
 
 export PDK PDK_ROOT
 
-.PHONY: netlist venv typ check clean
+.PHONY: netlist venv typ corners check clean FORCE
 
 # ----------------------------------------------------------------------------
 # Python environment
@@ -49,20 +49,60 @@ clean:
 # ----------------------------------------------------------------------------
 # Benches at typ
 # ----------------------------------------------------------------------------
-# sp, op and gsel always run both ranges, because the step, the cascode
-# shift and the two edges need them. RANGE picks the range of the others.
-BENCHES    := sp noise op gsel function p1db
-ONE_RANGE  := noise function p1db
-GSEL_high  := 1
-GSEL_low   := 0
+# Every bench of the configuration runs, and a failed one stops nothing, so
+# a range that some rows cannot judge still runs to the end. RANGE sets the
+# range of the noise and function benches. Each bench names its figures for
+# the range it ran, so a row only judges figures of its own range.
+CONFIG      := signoff/lna.toml
+ONE_RANGE   := noise function
+GSEL_high   := 1
+GSEL_low    := 0
+TYP_BENCHES  = $(shell $(PYTHON) -m lagstep_lna.corners benches $(CONFIG))
+
+ifdef RANGE
+ifeq ($(GSEL_$(RANGE)),)
+$(error RANGE must be high or low)
+endif
+endif
 
 typ: netlist venv
-	@for bench in $(BENCHES); do \
+	@failed=""; \
+	for bench in $(TYP_BENCHES); do \
 	  at=""; \
 	  case " $(ONE_RANGE) " in *" $$bench "*) \
-	    [ -n "$(GSEL_$(RANGE))" ] && at="--at gsel=$(GSEL_$(RANGE))";; esac; \
-	  signoff sim signoff/lna.toml $$bench --corner typ $$at || exit 1; \
-	done
+	    [ -n "$(RANGE)" ] && at="--at gsel=$(GSEL_$(RANGE))";; esac; \
+	  signoff sim $(CONFIG) $$bench --corner typ $$at || failed="$$failed $$bench"; \
+	done; \
+	if [ -n "$$failed" ]; then echo "typ: rows missed or not measured in:$$failed"; exit 1; fi
+
+# ----------------------------------------------------------------------------
+# Corner grid
+# ----------------------------------------------------------------------------
+# Twelve combinations of process, supply and temperature, two that cross
+# the passives against the transistors, and typ, each in a folder of its
+# own under build/corners, then the fixed-seed mismatch run of the sp bench.
+# Run with make -j 4 corners. A combination whose rows fail still writes its
+# folder, and doc/corners.rst marks the failures.
+GRID_CONFIG   := corners/lna.toml
+GRID          := build/corners
+COMBINATIONS   = $(shell $(PYTHON) -m lagstep_lna.corners names)
+GRID_BENCHES   = $(TYP_BENCHES)
+GRID_RUNS      = $(COMBINATIONS) mismatch
+
+corners: netlist venv
+	@$(MAKE) --no-print-directory $(GRID_RUNS:%=$(GRID)/%.log)
+	$(PYTHON) -m lagstep_lna.corners table $(GRID_CONFIG) $(GRID) doc/corners.rst $(GRID_RUNS)
+
+$(GRID)/mismatch.log: FORCE
+	@mkdir -p $(GRID)
+	-signoff sim $(GRID_CONFIG) sp --corner typ -j 1 --out $(GRID)/mismatch > $@ 2>&1
+
+$(GRID)/%.log: FORCE
+	@mkdir -p $(GRID)
+	-signoff sim $(GRID_CONFIG) $(GRID_BENCHES) $$($(PYTHON) -m lagstep_lna.corners arguments $*) \
+	  --samples 0 -j 1 --out $(GRID)/$* > $@ 2>&1
+
+FORCE:
 
 # ----------------------------------------------------------------------------
 # Checks

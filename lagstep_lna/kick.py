@@ -24,14 +24,14 @@ def peak(time, values, start, stop):
     return np.max(np.abs(values[inside]))
 
 
-def ringing_db(time, values, kick, baseline_s=10e-9, first_s=10e-9, late=(50e-9, 70e-9)):
+def ringing_db(time, values, kick, baseline_s=10e-9, first_s=10e-9, late=(50e-9, 70e-9), floor=1e-9):
     """Ringing left late after the kick, relative to the first peak, in dB.
 
-    Also returns the first peak, in the unit of values.
+    Also returns the first peak, in volts. A first peak below floor is no kick.
     """
     offset = deviation(time, values, kick, baseline_s)
     first = peak(time, offset, kick, kick + first_s)
-    if first <= 0:
+    if first <= floor:
         raise MeasureError("the kick moved nothing")
     remaining = peak(time, offset, kick + late[0], kick + late[1])
     return 20.0 * np.log10(max(remaining, 1e-30) / first), first

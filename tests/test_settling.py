@@ -59,3 +59,26 @@ def test_unsettled_segment_fails():
     time, output = lag_waveform((1.0, 0.25), (50e-9,), (40e-9,), 100e-9)
     with pytest.raises(settling.MeasureError):
         settling.settle_time(time, output, F0, 50e-9, 100e-9)
+
+
+@pytest.mark.parametrize("sign", [1.0, -1.0])
+def test_level_settle_from_either_side(sign):
+    # Supply current approaching 6.8 mA with a 100 ns lag from 20 ns
+    time = np.arange(0.0, 3e-6, 1e-9)
+    tau = 100e-9
+    values = 6.8e-3 * (1 - sign * np.exp(-np.clip(time - 20e-9, 0, None) / tau))
+    measured = settling.level_settle_time(time, values, 20e-9)
+    assert measured == pytest.approx(tau * np.log(100), rel=0.01)
+
+
+def test_level_settle_slower_lag_reads_longer():
+    time = np.arange(0.0, 3e-6, 1e-9)
+    fast = settling.level_settle_time(time, 1 - np.exp(-time / 50e-9), 0.0)
+    slow = settling.level_settle_time(time, 1 - np.exp(-time / 150e-9), 0.0)
+    assert slow == pytest.approx(3 * fast, rel=0.02)
+
+
+def test_level_unsettled_fails():
+    time = np.arange(0.0, 1e-6, 1e-9)
+    with pytest.raises(settling.MeasureError, match="not settled"):
+        settling.level_settle_time(time, 1 - np.exp(-time / 400e-9), 0.0)

@@ -6,7 +6,9 @@ import sys
 
 import pytest
 
-from lagstep_lna.tables import MeasureError, read_vectors
+import numpy as np
+
+from lagstep_lna.tables import MeasureError, read_range, read_vectors
 from conftest import CASES, ROOT
 
 
@@ -55,3 +57,28 @@ def test_command_missing_file(tmp_path):
     assert result.returncode != 0
     assert result.stdout == ""
     assert "sp_high.txt" in result.stderr
+
+
+@pytest.mark.parametrize("level, name", [(0, "low"), (1, "high")])
+def test_range_of_a_run(tmp_path, level, name):
+    (tmp_path / "range.txt").write_text(f" 1.00000000e+00  {level:.8e}\n")
+    assert read_range(tmp_path) == name
+
+
+def test_range_missing_or_odd(tmp_path):
+    with pytest.raises(MeasureError, match="missing"):
+        read_range(tmp_path)
+    (tmp_path / "range.txt").write_text(" 1.0 0.5\n")
+    with pytest.raises(MeasureError, match="neither"):
+        read_range(tmp_path)
+
+
+def test_function_figure_named_for_the_range(tmp_path):
+    time = np.arange(0.0, 60e-9, 5e-12)
+    emf = 4.472e-3 * np.sin(2 * np.pi * 2.45e9 * time)
+    rows = np.column_stack([time, 10 * emf, time, emf])
+    np.savetxt(tmp_path / "function.txt", rows)
+    (tmp_path / "range.txt").write_text(" 1.0 0.0\n")
+    result = run_bench("function", tmp_path)
+    assert result.returncode == 0, result.stderr
+    assert result.stdout.strip() == "gain_low_db = 20 dB"
