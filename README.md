@@ -92,22 +92,67 @@ Re Zin at the IP's input pins is 106 ohm per side at typ (sp bench
 re_zin_ohm). The pad capacitance and the off-chip Lg transform it to the
 50 ohm of the source.
 
-## 3. Use
+## 3. Ports
 
-The two commands are:
+The IP cell lna has the ports below.
+
+| Port | Direction | Description |
+|---|---|---|
+| inp, inn | input | differential RF input, through the pads and the off-chip Lg |
+| outp, outn | output | differential output to the mixer input, with no output match |
+| gsel | input | gain range, high range when at vdd and low range when at vss |
+| iref | input | 100 uA reference current, fed into the pin from a source at vdd |
+| vdd | supply | 1.08 to 1.32 V |
+| vss | supply | ground |
+
+## 4. Use
+
+PDK_ROOT must name the folder that holds the kit ihp-sg13g2. Two commands
+cover normal use:
 
 ```
-make typ              # netlist the cells, run every bench at typ
-make typ RANGE=low    # the same, with the single-range benches in the low range
+make typ              # every bench of signoff/lna.toml at typ
 make check            # pytest, then signoff run on every configuration in signoff/
 ```
 
-`make netlist` writes the xschem netlists into build/netlist/. The sp, op
-and gsel benches always cover both ranges, because the step, the cascode
-shift and the two edges need them. RANGE sets the range of the noise,
-function and p1db benches.
+Both set up what they need on a fresh machine. They write the xschem
+netlists into build/netlist/ and install the Python packages of
+requirements.txt into build/venv, which the measurement steps and the tests
+use.
 
-## 4. Bench surroundings
+`make typ` runs on to the last bench when a bench fails and then names the
+benches whose rows were missed or not measured. `make typ RANGE=low` and
+`make typ RANGE=high` set the range of the noise and function benches. The
+sp, op, gsel and cm_kick benches cover both ranges, p1db runs in the low
+range and overload in the high range. Every bench names its figures for
+the range that was run (gain_low_db, nf_low_db), so in the low range the
+rows on gain_high_db and nf_high_db report no value rather than a wrong one.
+
+The other targets are listed below.
+
+| Target | Result |
+|---|---|
+| make netlist | xschem netlists of the cells in build/netlist/ |
+| make venv | the Python environment in build/venv |
+| make corners | every bench over process, supply and temperature, and the mismatch run, tabled in doc/corners.rst |
+| make clean | removes build/ |
+
+`make -j 4 corners` runs twelve combinations of ss, tt and ff with 1.08 and
+1.32 V and -40 and 105 C, two combinations that cross the passives against
+the transistors (ss, 1.08 V, 105 C with best-case passives, and ff, 1.32 V,
+-40 C with worst-case passives), typ, and a fixed-seed mismatch run of the
+sp bench at typ. Worst-case passives go with ss, best-case with ff and
+typical with tt. The two crossed corners are defined in corners/lna.toml,
+which includes signoff/lna.toml, so CI does not run them. Each combination
+runs in a folder of its own under build/corners/, and the table generator
+stops with an error when a run is missing or cannot be read.
+
+Every transient bench starts its tone, edges or kick at settle_time (1 us
+after the supply ramp starts). The supply current is then within 1% of its
+final value at every corner, 605 ns after the ramp at the slowest
+(slow_cold), which the bias_settled row holds below 700 ns.
+
+## 5. Bench surroundings
 
 Every bench uses the surroundings in benches/common.spice, listed below.
 
@@ -128,7 +173,7 @@ metal per side (100 to 170 fF with the ESD pair) Sdd11 stays at or below
 `signoff sim signoff/lna.toml sp --corner slow_hot --samples 0 --at cpad=40f,110f`
 and the same at fast_cold). A pad outside that range needs Lg retuned.
 
-## 5. Tools
+## 6. Tools
 
 The project needs the tools below, all installed on the machine.
 
@@ -145,7 +190,7 @@ The project needs the tools below, all installed on the machine.
 signed off. SIGNOFF OPEN means that everything that failed stands on the
 pending list.
 
-## 6. Pending
+## 7. Pending
 
 signoff/pending lists every row not yet met and every part not yet built,
 and CI prints it. At present it holds the model agreement row (no model
