@@ -54,6 +54,7 @@ clean:
 # range of the noise and function benches. Each bench names its figures for
 # the range it ran, so a row only judges figures of its own range.
 CONFIG      := signoff/lna.toml
+JOBS        ?= 1
 ONE_RANGE   := noise function
 GSEL_high   := 1
 GSEL_low    := 0
@@ -71,7 +72,7 @@ typ: netlist venv
 	  at=""; \
 	  case " $(ONE_RANGE) " in *" $$bench "*) \
 	    [ -n "$(RANGE)" ] && at="--at gsel=$(GSEL_$(RANGE))";; esac; \
-	  signoff sim $(CONFIG) $$bench --corner typ $$at || failed="$$failed $$bench"; \
+	  signoff sim $(CONFIG) $$bench --corner typ -j $(JOBS) $$at || failed="$$failed $$bench"; \
 	done; \
 	if [ -n "$$failed" ]; then echo "typ: rows missed or not measured in:$$failed"; exit 1; fi
 
