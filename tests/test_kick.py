@@ -5,6 +5,7 @@ import numpy as np
 import pytest
 
 from lagstep_lna import kick
+from lagstep_lna.__main__ import measure_cm_kick
 from lagstep_lna.tables import MeasureError
 
 KICK = 20e-9
@@ -48,3 +49,33 @@ def test_no_kick_fails():
     time = np.arange(0.0, 100e-9, 5e-12)
     with pytest.raises(MeasureError, match="moved nothing"):
         kick.ringing_db(time, np.full_like(time, 0.9), KICK)
+
+
+def write_cases(folder, slow_case):
+    """Six kick runs, of which slow_case rings longest."""
+    for mode in ("high", "low"):
+        for case in ("terminated", "shorted", "open"):
+            decay = 20e-9 if f"{mode}_{case}" == slow_case else 5e-9
+            time, values = ringing(decay)
+            pulse = np.where((time >= KICK) & (time < KICK + 100e-12), 10e-3, 0.0)
+            rows = np.column_stack([time, values, time, pulse])
+            np.savetxt(folder / f"cm_kick_{mode}_{case}.txt", rows)
+
+
+@pytest.mark.parametrize("slow_case", ["high_terminated", "low_open"])
+def test_worst_case_is_reported(tmp_path, slow_case):
+    write_cases(tmp_path, slow_case)
+    figures = dict((name, value) for name, value, _ in measure_cm_kick(tmp_path))
+    expected = kick.ringing_db(*ringing(20e-9), KICK)[0]
+    assert figures["cm_ring_db"] == pytest.approx(expected, abs=1e-9)
+    assert figures[f"cm_ring_{slow_case}_db"] == pytest.approx(expected, abs=1e-9)
+    others = [value for name, value in figures.items()
+              if name.startswith("cm_ring_") and name not in ("cm_ring_db", f"cm_ring_{slow_case}_db")]
+    assert max(others) < expected - 20
+
+
+def test_missing_case_fails(tmp_path):
+    write_cases(tmp_path, "high_open")
+    (tmp_path / "cm_kick_low_shorted.txt").unlink()
+    with pytest.raises(MeasureError, match="cm_kick_low_shorted.txt"):
+        measure_cm_kick(tmp_path)
