@@ -67,6 +67,7 @@ endif
 endif
 
 typ: netlist venv
+	@[ -n "$(TYP_BENCHES)" ] || { echo "typ: no benches read from $(CONFIG)"; exit 1; }
 	@failed=""; \
 	for bench in $(TYP_BENCHES); do \
 	  at=""; \
@@ -91,15 +92,16 @@ GRID_BENCHES   = $(TYP_BENCHES)
 GRID_RUNS      = $(COMBINATIONS) mismatch
 
 corners: netlist venv
+	@[ -n "$(COMBINATIONS)" ] && [ -n "$(GRID_BENCHES)" ] || { echo "corners: no combinations or benches"; exit 1; }
 	@$(MAKE) --no-print-directory $(GRID_RUNS:%=$(GRID)/%.log)
 	$(PYTHON) -m lagstep_lna.corners table $(GRID_CONFIG) $(GRID) doc/corners.rst $(GRID_RUNS)
 
 $(GRID)/mismatch.log: FORCE
-	@mkdir -p $(GRID)
+	@rm -rf $(GRID)/mismatch && mkdir -p $(GRID)
 	-signoff sim $(GRID_CONFIG) sp --corner typ -j 1 --out $(GRID)/mismatch > $@ 2>&1
 
 $(GRID)/%.log: FORCE
-	@mkdir -p $(GRID)
+	@rm -rf $(GRID)/$* && mkdir -p $(GRID)
 	-signoff sim $(GRID_CONFIG) $(GRID_BENCHES) $$($(PYTHON) -m lagstep_lna.corners arguments $*) \
 	  --samples 0 -j 1 --out $(GRID)/$* > $@ 2>&1
 
