@@ -21,8 +21,9 @@
 * ----------------------------------------------------------------------------
 * Every tone, edge or kick starts at settle_time, once the supply current
 * is within 1% of its final value at every corner (bias_settle bench). The
-* transient benches cap the step at 1 ns before it and run with trtol=1, so
-* power-up costs little and the tone gets steps of about 7 ps.
+* transient benches cap the step at 1 ns, which only the power-up reaches.
+* They set trtol=1, because with the default the tone got steps near 15 ps
+* and the low-range gain read 0.7 dB low.
 .param settle_time = 1u
 .csparam settle    = {settle_time}
 
