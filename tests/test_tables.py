@@ -86,7 +86,7 @@ def test_function_figure_named_for_the_range(tmp_path):
 
 @pytest.mark.parametrize("level, name", [(0, "nf_low_db"), (1, "nf_high_db")])
 def test_noise_figure_named_for_the_range(tmp_path, level, name):
-    (tmp_path / "noise.txt").write_text(" 2.44e9 1.0e-9\n 2.46e9 1.0e-9\n")
+    (tmp_path / "noise.txt").write_text(" 2.45e9 1.0e-9\n")
     (tmp_path / "range.txt").write_text(f" 1.0 {level}.0\n")
     result = run_bench("noise", tmp_path)
     assert result.returncode == 0, result.stderr
