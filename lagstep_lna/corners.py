@@ -3,6 +3,7 @@
 # ============================================================================
 import argparse
 import csv
+import re
 import sys
 import tomllib
 from pathlib import Path
@@ -91,7 +92,9 @@ def read_verdicts(folder):
         raise MeasureError(f"{path}: missing")
     rows = []
     for line in path.read_text().splitlines():
-        cells = [cell.strip() for cell in line.strip().strip("|").split("|")]
+        # Cells may hold escaped pipes (|delta|)
+        inner = line.strip()[1:-1] if line.strip().startswith("|") else line
+        cells = [cell.strip().replace("\\|", "|") for cell in re.split(r"(?<!\\)\|", inner)]
         if len(cells) != 8 or cells[0] in ("Row", "---"):
             continue
         rows.append({"label": cells[0], "limit": cells[1], "unit": cells[3], "status": cells[7]})

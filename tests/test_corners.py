@@ -33,6 +33,7 @@ def test_every_row_with_its_verdict():
     typ = rows_of(text, "typ")
     assert ("sdd11_high_pad", "typ cpad=1.1e-13", "-8.2 dB", "FAIL") in typ
     assert ("gain_high", "typ", "27.8 dB", "met") in typ
+    assert ("delta_high", "typ", "0.983", "met") in typ
     assert [row for row, _, _, _ in typ].count("sdd11_high_pad") == 2
     assert {row for row, _, _, _ in typ} >= {"function_typ", "function"}
 

@@ -33,3 +33,9 @@ figure = "noise.nf_high_db"
 max    = 4.5
 unit   = "dB"
 about  = "noise figure at 2.45 GHz, high range"
+
+[[spec]]
+name   = "delta_high"
+figure = "sp.delta_max_high"
+max    = 1
+about  = "largest |delta|, 0.1 to 10 GHz, high range"
