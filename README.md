@@ -149,7 +149,7 @@ stops with an error when a run is missing or cannot be read.
 
 Every transient bench starts its tone, edges or kick at settle_time (1 us
 after the supply ramp starts). The supply current is then within 1% of its
-final value at every corner, 605 ns after the ramp at the slowest
+final value at every corner, 605 ns after the end of the ramp at the slowest
 (slow_cold), which the bias_settled row holds below 700 ns.
 
 ## 5. Bench surroundings
