@@ -13,14 +13,11 @@
 .param gsel_t1     = 1
 .param gsel_t2     = 2
 
-* Supply and reference sources still read the old name of the ramp time.
-.param tramp       = {ramp_time}
-
 * ----------------------------------------------------------------------------
 * Readings after power-up
 * ----------------------------------------------------------------------------
 * Every tone, edge or kick starts at settle_time, once the supply current
-* is within 1% of its final value at every corner (bias_settle bench). The
+* is within 1% of its final value at every corner (op bench, powerup_ns). The
 * transient benches cap the step at 1 ns, which only the power-up reaches.
 * They set trtol=1, because with the default the tone got steps near 15 ps
 * and the low-range gain read 0.7 dB low.
@@ -59,7 +56,7 @@ XMix   outp outn vss mixer_load
 * The supply ramp starts at tsupply and the reference supply at treference,
 * so a bench can power the two in either order.
 .param tsupply      = 0
-.param tsupply_ramp = {tramp}
+.param tsupply_ramp = {ramp_time}
 .param treference   = 0
 .param vreference   = 1.2
 
@@ -75,9 +72,9 @@ Vvss   vss 0 0
 * that supply however the IP loads it. The 100 uA setting current starts one
 * ramp after the reference supply, which it could not otherwise follow.
 Vrefsup  ref_supply 0 dc {vreference}
-+        pwl({treference} 0 {treference+tramp} {vreference})
++        pwl({treference} 0 {treference+ramp_time} {vreference})
 Iset     ref_diode 0 dc 100u
-+        pwl({treference+tramp} 0 {treference+2*tramp} 100u)
++        pwl({treference+ramp_time} 0 {treference+2*ramp_time} 100u)
 XMref    ref_diode ref_diode ref_supply ref_supply sg13_lv_pmos w=40u l=1u ng=4 m=1
 XMout    iref      ref_diode ref_supply ref_supply sg13_lv_pmos w=40u l=1u ng=4 m=1
 

@@ -12,6 +12,7 @@ Vemf emfp 0 dc 0
 * two windows, 200 ns apart, at the end of its time (high_early and high,
 * low_early and low). Their agreement shows the bias has settled.
 .param gsel_t1 = 1.5u
+.csparam range_step = {gsel_t1}
 
 * ----------------------------------------------------------------------------
 * Analyses
@@ -30,6 +31,9 @@ save i(vsup) i(vrefsup) v(outp) v(outn) v(vdd) v(xdut.casp) v(xdut.casn) v(xdut.
 +    @n.xdut.xcore.xm3p.nsg13_lv_nmos[vds] @n.xdut.xcore.xm3p.nsg13_lv_nmos[vdss]
 +    @n.xdut.xcore.xm4p.nsg13_lv_nmos[vds] @n.xdut.xcore.xm4p.nsg13_lv_nmos[vdss]
 tran 0.2n 3u 0 0.2n
+let supply_current = -i(vsup)
+wrdata op.txt supply_current
+wrdata range_step.txt range_step
 
 * Reading windows
 set high_early = ( 1.28u 1.30u )
@@ -68,13 +72,6 @@ meas tran m2_high avg margin_m2 from=$high[1] to=$high[2]
 meas tran m3_low avg margin_m3 from=$low[1] to=$low[2]
 meas tran m4_high avg margin_m4 from=$high[1] to=$high[2]
 
-* Power-up time: the supply ramp starts at 0, and the last instant before the
-* range step at which idd lies more than 1% from its settled value ends it.
-let idd_now = -i(vsup)
-let outside = abs(idd_now + idd_high) gt 0.01 * abs(idd_high)
-let before_step = time lt $high[2]
-let powerup_ns = vecmax(time * outside * before_step) * 1e9
-
 let idd_ma = -idd_high * 1000
 let idd_early_ma = -idd_high_early * 1000
 let idd_low_ma = -idd_low * 1000
@@ -99,7 +96,6 @@ echo "idd_early_ma = $&idd_early_ma mA"
 echo "idd_low_ma = $&idd_low_ma mA"
 echo "idd_low_early_ma = $&idd_low_early_ma mA"
 echo "idd_drift_pct = $&idd_drift_pct %"
-echo "powerup_ns = $&powerup_ns ns"
 echo "core_side_ma = $&core_side_ma mA"
 echo "replica_ua = $&replica_ua uA"
 echo "replica_ratio = $&replica_ratio"

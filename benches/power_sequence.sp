@@ -13,7 +13,7 @@ Vemf emfp 0 dc 0
 * ----------------------------------------------------------------------------
 * Three orders, each with a 20 ns and a 100 us supply ramp. The later of
 * supply and reference starts 1 us after the other, and the reference supply
-* always ramps in tramp.
+* always ramps in ramp_time.
 .options method=gear reltol=1e-4
 .control
 set num_threads=1

@@ -157,12 +157,14 @@ def measure_p1db(folder, window=2e-9):
 # ----------------------------------------------------------------------------
 # Power-up, common-mode kick and overload benches
 # ----------------------------------------------------------------------------
-def measure_bias_settle(folder, ramp_s=20e-9):
+def measure_op(folder):
+    """Power-up time, supply ramp start to idd within 1% of its high-range level."""
     figures = Figures()
-    time, (supply, vbias, vcas) = read_vectors(folder / "bias_settle.txt", 3)
-    figures.add("supply_settle_ns", settling.level_settle_time(time, supply, ramp_s) * 1e9, "ns")
-    figures.add("vbias_settle_ns", settling.level_settle_time(time, vbias, ramp_s) * 1e9, "ns")
-    figures.add("vcas_settle_ns", settling.level_settle_time(time, vcas, ramp_s) * 1e9, "ns")
+    time, (supply,) = read_vectors(folder / "op.txt", 1)
+    _, (step,) = read_vectors(folder / "range_step.txt", 1)
+    high_range = time <= step[0]
+    powerup = settling.level_settle_time(time[high_range], supply[high_range], 0.0)
+    figures.add("powerup_ns", powerup * 1e9, "ns")
     return figures
 
 
@@ -229,7 +231,7 @@ BENCHES = {
     "function": measure_function,
     "gsel": measure_gsel,
     "p1db": measure_p1db,
-    "bias_settle": measure_bias_settle,
+    "op": measure_op,
     "cm_kick": measure_cm_kick,
     "overload": measure_overload,
 }

@@ -30,11 +30,11 @@ C {devices/lab_pin.sym} 120 130 0 1 {name=l7 lab=replica_source}
 C {devices/lab_pin.sym} 120 100 0 1 {name=l8 lab=vss}
 T {one 4.44u finger of M1. The core draws
 36.3 to 36.5 times its current, 3.59 to 3.65 mA.} 140 150 0 0 0.2 0.2 {}
-C {sg13g2_pr/rppd.sym} 120 300 0 0 {name=RLOSS w=4e-6 l=0.585e-6 model=rppd body=vss spiceprefix=X b=0 m=1}
+C {sg13g2_pr/rppd.sym} 120 300 0 0 {name=RLOSS w=4e-6 l=1.11e-6 model=rppd body=vss spiceprefix=X b=0 m=1}
 C {devices/lab_pin.sym} 120 270 0 1 {name=l87 lab=replica_source}
 C {devices/lab_pin.sym} 120 330 0 1 {name=l88 lab=vss}
-T {55 ohm, 36 x the 1.54 ohm
-loss of Ls at Q = 10} 140 350 0 0 0.2 0.2 {}
+T {89 ohm, 36 x the 2.46 ohm
+loss of the 1.6 nH Ls at Q = 10} 140 350 0 0 0.2 0.2 {}
 C {sg13g2_pr/rppd.sym} 400 -100 0 0 {name=RF w=1e-6 l=0.887e-6 model=rppd body=vss spiceprefix=X b=0 m=1}
 C {devices/lab_pin.sym} 400 -130 0 1 {name=l9 lab=iref}
 C {devices/lab_pin.sym} 400 -70 0 1 {name=l10 lab=vbias}
@@ -50,7 +50,7 @@ C {devices/lab_pin.sym} 680 100 0 0 {name=l14 lab=iref}
 C {devices/lab_pin.sym} 720 130 0 1 {name=l15 lab=mirror_source}
 C {devices/lab_pin.sym} 720 100 0 1 {name=l16 lab=vss}
 T {MBR /4, 20 to 25 uA into the PMOS mirror} 740 150 0 0 0.2 0.2 {}
-C {sg13g2_pr/rppd.sym} 720 300 0 0 {name=RLOSS_MIRROR w=1e-6 l=0.585e-6 model=rppd body=vss spiceprefix=X b=0 m=1}
+C {sg13g2_pr/rppd.sym} 720 300 0 0 {name=RLOSS_MIRROR w=1e-6 l=1.11e-6 model=rppd body=vss spiceprefix=X b=0 m=1}
 C {devices/lab_pin.sym} 720 270 0 1 {name=l89 lab=mirror_source}
 C {devices/lab_pin.sym} 720 330 0 1 {name=l90 lab=vss}
 T {4 x RLOSS} 740 350 0 0 0.2 0.2 {}
