@@ -65,8 +65,9 @@ benches named.
 
 2.6 Core current 2.6 % high
    At the scaled width the cascode replica's source sat 30 mV below the core
-   cascode node, because the replica runs at the edge of saturation. At 1.37
-   times the scaled width the core current is 3.49 to 3.53 mA per side.
+   cascode node, because the replica ran at the edge of saturation. The
+   first cut widened the replica cascode 1.37 times, which hid the cause.
+   Note 5.3 gives the repair.
 
 2.7 Silent netlist slips
    m=0 on a cap_cmim instance zeroed the whole operating point with no
@@ -119,10 +120,92 @@ benches named.
    the specification, but the datasheet must state it.
 
 4.2 Core current below the replica's
-   The joined circuit draws 3.05 mA per side where the bias block's replica
-   bench gave 3.5 mA. The Ls model's 1.5 ohm of loss raises the M1 source by
-   4.7 mV, which the replica does not see. With that loss removed the supply
-   current rose from 6.38 to 6.72 mA. The rest was not separated, and the
-   replica's single 4.57 um finger against M1's 4 um fingers is the next
-   suspect. The gain stays at 27.8 dB and the supply current under the
-   7.2 mA budget, so the replica was left as it is for the first cut.
+   The joined circuit drew 3.05 mA per side where the replica set 3.5 mA.
+   The Ls model's loss raises each M1 source by about 5 mV, which the
+   replica did not copy, and the replica's 4.57 um finger differed from
+   M1's 4 um fingers. Note 5.3 gives the repair, and the op bench now
+   prints core_side_ma, replica_ua and replica_ratio.
+
+5. Bias, second round
+---------------------
+
+5.1 Supply current surge with the reference first
+   With the reference present while vdd was 0, nothing sank it, so iref,
+   vbias and both M1 gates rose to the reference's compliance. When vdd
+   then ramped in 20 ns the supply current peaked at 62.8 mA at typ and
+   84.0 mA at fast_cold (power_sequence bench, reference modelled as a PMOS
+   mirror on its own supply). A clamp fed from iref alone now holds the
+   reference node near one Vgs while vdd is absent. MSENSE turns MCLAMP on
+   as a diode, and MRELEASE opens it once vdd is up. The peak is now below
+   8 mA at every corner, and the row power_sequence_peak holds it at 15 mA.
+
+5.2 Bias read before it settled
+   The op bench averaged 380 to 400 ns, but the M1 gates, fed through
+   25.5 kohm with the 2.4 pF Cin behind them, need about 450 ns to bring
+   the supply current within 1 %. The bench now runs 3 us, reads each range
+   in two windows 200 ns apart, and its post step prints powerup_ns. The
+   rows op_settled and bias_settled hold both.
+
+5.3 Replica not a unit of M1
+   M1 was redrawn on 36 fingers of 4.44 um, and MBR is one such finger with
+   36 times the Ls loss in its source as rppd. MCR is a unit of the 192 um
+   of cascode on-width at the same current density. The core now draws 36.3
+   to 36.5 times the replica current over the corners. The rest sits in the
+   replica's drain, which lies 5 to 22 mV below M1's because MCR has only
+   0.2 V across it, and in the Lis drop that the replica does not copy.
+
+5.4 Reference feed slowed power-up
+   The 1.2 kohm feed from iref to vbias carried the gate charging current
+   and lowered vbias during power-up. At 300 ohm power-up is 34 to 39 ns
+   shorter, the noise figure does not move, and the replica loop keeps a
+   phase margin near 109 degrees.
+
+6. Benches
+----------
+
+6.1 Coarse time steps lowered the tone gain
+   With the time step capped at 1 ns for the power-up and the default
+   trtol, the tone got steps near 15 ps and the low-range gain read 0.7 dB
+   low. The transient benches set trtol=1, which gives about 7 ps steps and
+   agrees with a fixed 10 ps step within 0.02 dB.
+
+6.2 Figures named for the wrong range
+   The noise bench in the low range printed nf_high_db (4.70 dB), which the
+   nf_high row then judged. Every single-range bench now writes its gsel
+   level to range.txt, and the post step names the figures for the range.
+
+6.3 Zero-ohm common-mode source
+   An exactly 0 ohm common-mode source left the input nodes on an ideal
+   source, and ngspice stopped with a time step too small. The shorted
+   case of the cm_kick bench keeps 1 ohm.
+
+6.4 Time step grew after the kick
+   Once the circuit was quiet after the common-mode kick the step grew to
+   140 ps, which cannot resolve ringing at 2.45 GHz. An isolated 2.45 GHz
+   source with 1 pF, joined to nothing else, holds the step near 7 ps.
+
+7. Drawn core
+-------------
+
+7.1 Input match centred low after extraction
+   Each gate net carries about 33 fF in Magic's extraction, against the
+   6 fF the schematic estimated, mostly from the poly and straps at both
+   finger ends. At slow_hot the match centred at 2.33 GHz and Sdd11 read
+   -9.75 dB. Ls was raised from 1.0 to 1.6 nH and Cn cut from 19 to 9.8 fF.
+
+7.2 Drain and source bands loaded the halves unequally
+   With the Metal2 bands ordered srcp, srcn, drn, drp, srcn ran beside drn
+   for 82 um while drp had no neighbour of its own half, and the halves
+   differed by 7.5 fF. The order srcp, drn, drp, srcn with thinner bands
+   brings every difference within 1 fF.
+
+7.3 Gate nets differed by 1.19 fF
+   The outer M1P segments see more fringe to the dummies than the inner
+   M1N segments. The gn line runs 14 um past its Cin stack to match.
+
+7.4 A dropped tie row that the kit's deck passed
+   A first layout fault dropped the tie row below the M1 row, but the kit's
+   LU.b flags only an active area that does not touch the grown tie
+   region, and the row above reached it. The project's own LU.b script
+   checks every part of each N+ area, and the planted layout fault lands
+   one Cn on its own half's drain, which LVS catches.
