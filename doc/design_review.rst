@@ -124,11 +124,11 @@ project's own.
        steer_b carry 2 pF each to vss, which takes the driver's output
        impedance at 2.45 GHz from about 100 to 27 ohm.
      - sp bench k_common_min and delta_common_max of both ranges at every
-       corner, held above 1 and below 1 by rows of the project's own (least
-       K 1.19 at fast_cold). A common-mode kick with the source common mode
-       terminated, shorted and open decayed in every case on the core with
-       ideal bias. The same transient on the joined circuit is still open
-       and listed.
+       corner, held above 1 and below 1 by rows of the project's own, and
+       the cm_kick bench on the joined circuit (a 10 mV, 100 ps
+       common-mode pulse on both inputs, the source common mode
+       terminated, shorted and open, both ranges), whose ringing 50 ns
+       later the row cm_ring holds at -40 dB or less at every corner.
    * - C2
      - No bench held the pad and ESD capacitance between the off-chip Lg and
        the M1 gate. About 150 fF per side detunes a match sized without it
@@ -137,13 +137,131 @@ project's own.
      - The bench places a 1 nH bondwire, the kit's 2 kV ESD pair and 90 fF
        of pad metal on each input. Ls (1 nH), Lg (9.85 nH) and M1 were sized
        with them, and the allowed pad range is published.
-     - sp bench at every corner. With 40 to 110 fF of pad metal Sdd11 stays
-       at or below -10.5 dB at slow_hot and fast_cold.
+     - sp bench at every corner, and the rows sdd11_high_pad and
+       sdd11_low_pad, which hold Sdd11 at -9 dB or less with 40 and 110 fF
+       of pad metal at every corner.
 
-3. Runs
+3. Review of the first cut
+--------------------------
+
+The landed first cut was read against the specification and run by a
+reviewer who had no part in it. Each case below failed on the first cut.
+The fix is in the circuit or the benches, and the bench or row named
+beside it shows the case fixed at every corner of signoff/lna.toml, on the
+drawn and extracted core.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 30 9 28 28
+
+   * - No.
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - V1
+     - ``make typ RANGE=low`` stopped. The noise and function benches ran in
+       the low range but printed nf_high_db and gain_high_db, which the
+       high-range rows judged (noise read 4.78 dB and failed nf_high).
+     - moderate
+     - Every single-range bench writes its gsel level, and its figures are
+       named for the range that ran. make typ runs every bench to the end
+       and names the benches whose rows were missed.
+     - tests/test_tables.py (range of a run, figures named for it),
+       and make typ with RANGE unset, high and low.
+   * - V2
+     - A fresh machine could not run the README's commands, because only
+       the CI script installed the Python packages.
+     - moderate
+     - requirements.txt and ``make venv``, on which make typ and make check
+       depend, install every package the post steps and tests import into
+       build/venv.
+     - .ci/run, which installs no Python package of its own and runs
+       ``make check`` from a clean clone.
+   * - V3
+     - The op bench read idd at 380 to 400 ns, 6.38 against a settled
+       6.7 mA at typ, and the slow corners' gain was up to 0.5 dB short.
+     - serious
+     - The op bench runs 3 us and reads each range in two windows 200 ns
+       apart. Every transient bench starts its tone, edges or kick at
+       settle_time (1 us). The vbias feed was cut from 1.2 kohm to 300 ohm.
+     - rows op_settled (the two windows within 1 %) and bias_settled
+       (powerup_ns at most 800 ns, against settle_time of 1 us).
+   * - V4
+     - With the reference present before the supply, iref, vbias and both
+       M1 gates sat near the reference's compliance, and a 20 ns supply
+       ramp then drew 41.9 to 82.8 mA for about 100 ns.
+     - serious
+     - A clamp fed from iref alone holds the reference node near one Vgs
+       while vdd is absent and opens once vdd is up. The benches model the
+       reference as a PMOS mirror on its own supply.
+     - power_sequence bench (reference 1 us before, with and 1 us after the
+       supply, 20 ns and 100 us ramps) and its row power_sequence_peak,
+       at most 15 mA. The first cut read 62.8 mA at typ there.
+   * - V5
+     - The bias replica was not a unit of M1 (one 4.57 um finger against
+       4 um fingers, cascode widened 1.37 times), and the core drew
+       3.05 mA per side against the replica's 3.5 mA.
+     - moderate
+     - M1 is 36 fingers of 4.44 um and the replica one such finger with
+       36 times the Ls loss in its source and a unit of the cascode
+       on-width on its drain.
+     - op bench core_side_ma, replica_ua and replica_ratio at every corner.
+   * - V6
+     - The Ld note claimed 1.6 pF per output (the tank holds about 1.4 pF)
+       and the Ls note 50 ohm at the pins (the sp bench read 106 ohm).
+     - minor
+     - Both notes, and every size note of the bias block, were read
+       against the simulated values.
+     - sp bench re_zin_ohm, and the op bench's printed currents.
+   * - V7
+     - The common-mode kick and the 6.72 mA of the failure notes came from
+       runs that were not in the repository.
+     - moderate
+     - The kick is the committed cm_kick bench, and the failure notes cite
+       committed benches.
+     - cm_kick bench and its row cm_ring at every corner.
+   * - V8
+     - The pad range of 40 to 110 fF was held only by a run outside CI, and
+       10 fF more on each M1 gate moves Sdd11 at slow_hot by 1.6 dB.
+     - moderate
+     - Rows of the project's own on Sdd11 of both ranges at 40 and 110 fF.
+     - rows sdd11_high_pad and sdd11_low_pad at every corner.
+   * - V9
+     - After a +10 dBm, 50 ns burst the high-range gain stayed more than
+       0.5 dB short for about 100 ns, because the M1 gate DC sits low and
+       recovers with the gate-feed time constant.
+     - moderate
+     - The recovery is left as it is, because a shorter gate-feed time
+       constant costs noise figure, and is published as a figure.
+     - overload bench recovery_ns, held to 300 ns by the row
+       overload_recovery at every corner.
+   * - M2
+     - signoff writes extracted MOS with pre_layout = 0, one device per
+       finger, which drops about 60 fF of M1's gate capacitance and 95 % of
+       its gate resistance.
+     - serious
+     - One drawn M1 was compared with the schematic device in four forms.
+       The sign-off netlist merges the fingers back into one device with
+       pre_layout = 1 and keeps every capacitor of Magic's extraction.
+       The core was retuned on it (Ls 1.6 nH, Cn 9.8 fF).
+     - ``make m1y`` (benches/m1_y.sp) and every row of signoff/lna.toml and
+       signoff/lna_core.toml on build/pex/lna_core.spice.
+   * - M3
+     - The planted tank fault edited only the core schematic, so it was no
+       longer caught once the core was drawn.
+     - serious
+     - The circuit fault now supplies the gain-select output stages from
+       vdd (lna_gsel stays schematic), which pulls the step to 36 dB.
+     - signoff run, faults group: tests/faults/gsel_supply_vdd.patch caught
+       by the row step_max.
+
+4. Runs
 -------
 
-The figures above come from ``signoff run signoff/lna.toml`` on the
-schematic netlists, whose report is build/signoff/lna/report.json, and
-from the pad sweep ``signoff sim signoff/lna.toml sp --samples 0 --at
-cpad=...`` at slow_hot and fast_cold.
+Sections 1 and 2 quote the first cut's ``signoff run signoff/lna.toml`` on
+the schematic netlists and the pad sweep ``signoff sim signoff/lna.toml sp
+--samples 0 --at cpad=...`` at slow_hot and fast_cold. Section 3 rests on
+``signoff run`` of signoff/lna.toml and signoff/lna_core.toml with the
+drawn core, and on the corner grid of ``make corners`` tabled in
+doc/corners.rst.
