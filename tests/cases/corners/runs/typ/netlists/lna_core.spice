@@ -1,0 +1,1 @@
+* layout netlist stand-in for the table tests
