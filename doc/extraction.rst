@@ -145,21 +145,24 @@ With the schematic sizes the extracted core centred the input match at
 2.33 GHz at slow_hot with a differential Re Zin near 65 ohm, and Sdd11
 reached -9.75 dB there. Ls was raised from 1.0 to 1.6 nH (xschem/lna.sch)
 and Cn cut from 3.5 to 2.5 um (19 to 9.8 fF), with M1 kept at 36 fingers
-and Ctank unchanged. The figures below are with the extracted core, run as
-``signoff sim signoff/lna.toml BENCH --corner CORNER --samples 0``, and the
-pad range as ``--at cpad=40f,110f``.
+and Ctank unchanged. The bias replica's copy of the Ls loss followed Ls.
+The figures below are with the extracted core, from the corner grid of
+``make corners`` (doc/corners.rst), at the four corners of the sign-off
+configuration.
 
-==========  =========  =========  ==========  ==========  ============  =========  =========
-Corner      Gain, sp   Sdd11 hi   Sdd11 lo    Sdd11 pad   Step          NF         Gain, fn
-==========  =========  =========  ==========  ==========  ============  =========  =========
-typ         26.24 dB   -17.8 dB   -17.7 dB    -11.7 dB    11.69-12.08   2.00 dB    25.82 dB
-slow_hot    24.04 dB   -14.4 dB   -14.4 dB    -10.8 dB    11.51-11.60   2.41 dB    23.11 dB
-slow_cold   25.28 dB   -16.4 dB   -16.4 dB    -11.6 dB    11.65-11.77   1.53 dB    24.32 dB
-fast_cold   25.67 dB   -19.4 dB   -18.8 dB    -11.1 dB    12.16-12.36   1.66 dB    25.77 dB
-==========  =========  =========  ==========  ==========  ============  =========  =========
+============  =========  =========  ==========  ==========  ============  =========  =========
+Combination   Gain, sp   Sdd11 hi   Sdd11 lo    Sdd11 pad   Step          NF         Gain, fn
+============  =========  =========  ==========  ==========  ============  =========  =========
+typ           26.68 dB   -18.7 dB   -18.5 dB    -11.2 dB    11.71-12.10   1.95 dB    26.46 dB
+ss_1v08_105c  24.48 dB   -15.0 dB   -14.8 dB    -11.1 dB    11.52-11.61   2.35 dB    23.99 dB
+ss_1v08_m40c  25.70 dB   -17.2 dB   -17.0 dB    -11.1 dB    11.65-11.79   1.50 dB    25.22 dB
+ff_1v32_m40c  26.10 dB   -18.4 dB   -17.9 dB    -10.6 dB    12.18-12.38   1.62 dB    26.23 dB
+============  =========  =========  ==========  ==========  ============  =========  =========
 
 Sdd11 pad is the worst of both ranges at a pad of 40 fF and 110 fF. Gain,
-fn is the function bench. Every K and delta row holds at these corners.
+fn is the function bench. ss_1v08_105c, ss_1v08_m40c and ff_1v32_m40c are
+the conditions of slow_hot, slow_cold and fast_cold. Every K and delta row
+holds at these corners.
 
 6. Run times
 ------------
