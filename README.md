@@ -37,7 +37,7 @@ The figure shows one half and the blocks shared by both.
    (pad, Lg      |    |
     off chip)   Rfeed srcp
                  |    |
-               vbias  Ls 1 nH
+               vbias  Ls 1.6 nH
                       |
                      vss
 
@@ -48,49 +48,82 @@ The figure shows one half and the blocks shared by both.
 
 ## 2. Results
 
-The figures below are from `signoff run signoff/lna.toml` on the schematic
-netlists, with the surroundings of section 4. Each is labelled schematic,
-because no layout has been drawn yet. The typical corner is tt, 1.2 V, 27 C.
-The worst corner is the worst of typ, slow_hot, slow_cold and fast_cold.
+lna_core is drawn (layout/lna_core.py) and extracted, and every row of the
+specification is judged with the extracted core in place. The table gives
+each row at typ on the schematic and on the extracted core, and the worst
+value over the corner grid of `make corners` with the extracted core, which
+covers ss, tt and ff at 1.08 and 1.32 V and -40 and 105 C and two
+combinations that cross the passives against the transistors. Schematic
+figures come from `make typ` and extracted figures from `make corners`
+(doc/corners.rst). The typical corner is tt, 1.2 V, 27 C.
 
-| Figure | Specification | Typical (schematic) | Worst corner (schematic) |
+| Figure | Specification | Typical, schematic | Typical, extracted | Worst over the grid, extracted |
+|---|---|---|---|---|
+| High-range gain, 2.45 GHz, .ac | at least 15 dB | 26.8 dB | 26.7 dB | 24.5 dB, ss_1v08_105c |
+| High-range gain, function bench from power-up | at least 15 dB | 26.7 dB | 26.5 dB | 24.0 dB, ss_1v08_105c |
+| Gain step, 2.40 to 2.50 GHz | 12 +/- 2 dB | 11.65 to 12.26 dB | 11.71 to 12.10 dB | 11.52 dB, ss_1v08_105c, and 12.39 dB, ff_1v08_m40c |
+| Sdd11, 2.40 to 2.50 GHz, high range | at most -9 dB | -12.5 dB | -18.7 dB | -15.0 dB, ss_1v08_105c |
+| Sdd11, 2.40 to 2.50 GHz, low range | at most -9 dB | -12.2 dB | -18.5 dB | -14.8 dB, ss_1v08_105c |
+| Noise figure, 2.45 GHz, high range | at most 4.5 dB | 2.13 dB | 1.95 dB | 2.50 dB, ff_1v08_105c |
+| Settling after a gsel edge, 0.5 dB | at most 50 ns | 3.9 ns | 4.0 ns | 4.1 ns, tt_1v08_m40c |
+| Least Rollett K, high / low range | above 1 | 11.8 / 180 | 10.3 / 67.7 | 10.1, ss_1v08_m40c / 67.5, tt_1v32_105c |
+| Largest abs(delta), high / low range | below 1 | 0.984 / 0.985 | 0.988 / 0.987 | 0.990, ss_1v32_m40c / 0.989, ss_1v32_105c |
+| Supply current, high range | at most 9 mA | 7.47 mA | 7.47 mA | 7.71 mA, ff_1v32_105c (typical only binds) |
+| Input 1 dB compression, low range (stretch) | at least -18 dBm | -8.2 dBm | -7.9 dBm | -10.2 dBm, ss_bcs_1v08_105c |
+
+Twenty fixed-seed mismatch samples at typ with the extracted core keep the
+high-range gain between 26.38 and 26.87 dB, the step between 11.63 and
+12.17 dB and Sdd11 at or below -17.8 dB. The gain imbalance between the
+halves is 0.067 dB and the phase imbalance 0.66 deg (3 sigma). The rows of
+the project's own read as follows.
+
+| Row | Limit | Typical, extracted | Worst over the grid, extracted |
 |---|---|---|---|
-| High-range gain, 2.45 GHz, .ac | at least 15 dB | 27.8 dB | 25.8 dB, slow_hot |
-| High-range gain, function bench from power-up | at least 15 dB | 27.4 dB | 24.9 dB, slow_hot |
-| Gain step, 2.40 to 2.50 GHz | 12 +/- 2 dB | 11.52 to 12.12 dB | 11.23 dB, slow_hot, and 12.49 dB, fast_cold |
-| Sdd11, 2.40 to 2.50 GHz, high range | at most -9 dB | -17.1 dB | -13.9 dB, slow_hot |
-| Sdd11, 2.40 to 2.50 GHz, low range | at most -9 dB | -16.6 dB | -13.7 dB, slow_hot |
-| Noise figure, 2.45 GHz, high range | at most 4.5 dB | 2.03 dB | 2.40 dB, slow_hot |
-| Settling after a gsel edge, 0.5 dB | at most 50 ns | 3.8 ns | 5.3 ns, slow_cold |
-| Rollett K, 0.1 to 10 GHz, high / low | above 1 | 14.4 / 218 | 14.1 / 209, slow_hot |
-| abs(delta), 0.1 to 10 GHz, high / low | below 1 | 0.983 / 0.985 | 0.986, slow_cold / 0.987, slow_hot |
-| Supply current, high range | at most 9 mA | 6.38 mA | (typical only) |
-| Input 1 dB compression, low range (stretch) | at least -18 dBm | -7.9 dBm | -8.5 dBm, fast_cold |
-| Gain imbalance, 3 sigma of 20 samples (reported) | | 0.12 dB | |
-| Phase imbalance, 3 sigma of 20 samples (reported) | | 0.69 deg | |
+| .ac gain against the gain from Z-parameters | within 0.2 dB | 1e-7 dB | 3e-7 dB |
+| Cascode node shift between ranges | within 10 mV | -0.54 mV | -0.66 mV, tt_1v08_105c |
+| Least Vds minus Vdsat of M1 to M4 | at least 0.1 V | 0.185 V | 0.109 V, ss_bcs_1v08_105c |
+| Common-mode Rollett K, high / low range | above 1 | 1.58 / 2.03 | 1.44 / 1.79, ff_1v32_m40c |
+| Common-mode abs(delta), high / low range | below 1 | 0.992 / 0.993 | 0.993 / 0.993, ss_1v32_m40c |
+| Sdd11 with 40 and 110 fF of pad metal, both ranges | at most -9 dB | -11.2 dB | -10.6 dB, ff_1v32_m40c |
+| Peak supply current, either power-up order | at most 15 mA | 7.61 mA | 8.06 mA, ff_1v32_105c |
+| Power-up time, supply ramp to idd within 1 % | at most 800 ns | 494 ns | 612 ns, ss_1v08_m40c |
+| Replica loop phase margin | at least 45 deg | 109 deg | 108 deg, ss_bcs_1v08_105c |
+| Level-shift loop phase margin | at least 45 deg | 107 deg | 99 deg, ff_1v32_105c |
+| Common-mode ringing 50 ns after a kick | at most -40 dB | -82.3 dB | -80.9 dB, ff_1v32_m40c |
+| Recovery after a +10 dBm, 50 ns overload | at most 300 ns | 70 ns | 82 ns, ss_1v32_105c |
 
-Twenty fixed-seed mismatch samples at typ keep the high-range gain between
-27.5 and 28.2 dB, the step between 11.46 and 12.17 dB and Sdd11 at or below
--16.5 dB. The rows of the project's own, which guard faults found in review,
-read as follows at the worst corner.
+At 1.08 V and -40 or 105 C on ss the level-shift loop's gain stays below
+one, and the bench reads 180 deg. The least headroom, 0.109 V, falls on the
+crossed combination of ss at 1.08 V and 105 C with best-case passives, and
+leaves 9 mV to the row.
 
-| Row | Limit | Worst corner (schematic) |
-|---|---|---|
-| .ac gain against the gain from Z-parameters | within 0.2 dB | 2e-8 dB |
-| Cascode node shift between ranges | within 10 mV | 6.9 mV, slow_hot |
-| Least Vds minus Vdsat of M1 to M4 | at least 0.1 V | 0.159 V, slow_cold |
-| Common-mode Rollett K, high / low range | above 1 | 1.19 / 1.41, fast_cold |
-| Common-mode abs(delta), high / low range | below 1 | 0.989 / 0.991, slow_cold |
+The schematic of lna_core carries no wire loads now that the layout carries
+them. Its gates lack the 33 fF each that the extraction finds, so on the
+schematic the match sits high and Sdd11 with 40 fF of pad metal reads
+-7.3 dB, which misses the pad row, and `make typ` ends with that row
+listed. Every row holds on the extracted core.
 
-The gsel bench prints the nets behind the settling time. At typ vcas dips by
-26 mV on an edge, the cascode node steps by 1.0 mV between ranges, and
-10 ns after each edge steer and steer_b still sit 17 mV below their final
-level because they follow vcas. The gain is within 0.5 dB after 3.8 ns all
-the same (5.3 ns at slow_cold).
+Re Zin at the IP's input pins is 113 ohm per side at typ on the extracted
+core (sp bench re_zin_ohm). The pad capacitance and the off-chip Lg
+transform it to the 50 ohm of the source.
 
-Re Zin at the IP's input pins is 106 ohm per side at typ (sp bench
-re_zin_ohm). The pad capacitance and the off-chip Lg transform it to the
-50 ohm of the source.
+The extracted capacitance of the core's nets is compared with the budget
+of the plan in the next table (per side, from Magic's extraction of
+build/gds/lna_core.gds). The match, gain and step were retuned on the
+extracted core, so the nets over budget are absorbed in Ls (1.6 nH) and Cn
+(9.8 fF).
+
+| Net | Extracted | Budget | Difference between the halves |
+|---|---|---|---|
+| gp, gn | 32.9 fF | 10 fF | 0.18 fF |
+| Gate to its own drain | 2.6 fF | 1 fF | 0.23 fF |
+| Cn with its routes | 10.5 fF | 21 fF | 0.03 fF |
+| outp, outn | 35.1 fF | 30 fF | 0.06 fF |
+| drp, drn | 34.2 fF | 25 fF | 0.13 fF |
+| casp, casn | 43.6 fF | 30 fF | 0.06 fF |
+
+doc/extraction.rst gives the layout, the choice of the sign-off netlist
+and these figures in full. The core measures 126.2 x 112.7 um.
 
 ## 3. Ports
 
@@ -135,6 +168,12 @@ The other targets are listed below.
 | make netlist | xschem netlists of the cells in build/netlist/ |
 | make venv | the Python environment in build/venv |
 | make corners | every bench over process, supply and temperature, and the mismatch run, tabled in doc/corners.rst |
+| make core | the drawn core, build/gds/lna_core.gds |
+| make extracted | Magic's extraction and the sign-off netlist build/pex/lna_core.spice |
+| make pex | the drawn core extracted, then every bench at typ on it |
+| make rules | the project's own LU.b and wide-line spacing checks on the drawn core |
+| make m1y | Y-parameters of one M1 in four netlist forms |
+| make png | doc/lna_core_layout.png from the GDS |
 | make clean | removes build/ |
 
 `make -j 4 corners` runs twelve combinations of ss, tt and ff with 1.08 and
@@ -149,8 +188,12 @@ stops with an error when a run is missing or cannot be read.
 
 Every transient bench starts its tone, edges or kick at settle_time (1 us
 after the supply ramp starts). The supply current is then within 1% of its
-final value at every corner, 605 ns after the end of the ramp at the slowest
-(slow_cold), which the bias_settled row holds below 700 ns.
+final value at every corner, 612 ns after the start of the ramp at the
+slowest combination (ss_1v08_m40c), and the bias_settled row holds the op
+bench's powerup_ns below 800 ns.
+
+`make typ` runs the schematic of every cell. signoff/lna.toml names the
+drawn core, so `signoff run` and `make pex` simulate the extracted core.
 
 ## 5. Bench surroundings
 
@@ -164,14 +207,14 @@ Every bench uses the surroundings in benches/common.spice, listed below.
 | Input pad | kit 2 kV ESD diodes to vdd and vss (about 60 fF) and 90 fF of pad metal per side |
 | Mixer load | 200 fF cap_cmim per side to vss and 2 kohm rppd across outp and outn |
 | Supply | through 1 nH and 0.2 ohm, ramped from 0 in 20 ns |
-| Reference | 100 uA from vdd into iref, with 1 Mohm and 0.2 pF across the source |
+| Reference | 100 uA from a PMOS mirror on its own 1.2 V supply into iref, so iref can rise no higher than that supply |
 | gsel | 0 to vdd through 1 kohm, 100 ps edges |
 
 The match holds with a range of pad capacitance. With 40 to 110 fF of pad
 metal per side (100 to 170 fF with the ESD pair) Sdd11 stays at or below
--10.5 dB at slow_hot and fast_cold in both ranges (runs:
-`signoff sim signoff/lna.toml sp --corner slow_hot --samples 0 --at cpad=40f,110f`
-and the same at fast_cold). A pad outside that range needs Lg retuned.
+-10.6 dB over the corner grid in both ranges, and the rows sdd11_high_pad
+and sdd11_low_pad hold it at -9 dB in CI. A pad outside that range needs Lg
+retuned.
 
 ## 6. Tools
 
@@ -182,7 +225,9 @@ The project needs the tools below, all installed on the machine.
 | IHP SG13G2 PDK (ihp-sg13g2 under PDK_ROOT) | device models, xschem symbols |
 | ngspice 45 | every bench |
 | xschem | netlists of the cells |
-| Python 3 with numpy, scipy, scikit-rf, pytest | the measurement package lagstep_lna and its tests |
+| KLayout | the core layout from the PDK's PCells, and its picture |
+| Magic and Netgen | extraction and LVS, run by signoff |
+| Python 3 with numpy, scipy, scikit-rf, klayout, pytest | the measurement package lagstep_lna, the layout rule script and the tests |
 | OpenVAF | the behavioural model, once it is built |
 | signoff | the project's sign-off |
 
@@ -193,8 +238,6 @@ pending list.
 ## 7. Pending
 
 signoff/pending lists every row not yet met and every part not yet built,
-and CI prints it. At present it holds the model agreement row (no model
-yet), the IIP3 bench, the drawn core and its extraction, the project's own
-layout rule scripts, the datasheet, make corners, the crossing runs, the
-faults that wait for the model and the layout, and the common-mode kick
-transient of the joined circuit.
+and CI prints it. At present it holds the model agreement row and the
+model itself, the IIP3 bench, the datasheet, and the planted fault that
+must move a figure of the model.
