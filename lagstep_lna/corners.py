@@ -50,14 +50,9 @@ def arguments(name):
 
 def benches(config):
     """Bench names of a sign-off configuration, in its order."""
-    path = Path(config)
-    if not path.is_file():
-        raise MeasureError(f"{path}: missing")
-    with path.open("rb") as handle:
-        data = tomllib.load(handle)
-    names = [bench["name"] for bench in data.get("bench", [])]
+    names = [bench["name"] for part in load_config(config) for bench in part.get("bench", [])]
     if not names:
-        raise MeasureError(f"{path}: no benches")
+        raise MeasureError(f"{config}: no benches")
     return names
 
 
