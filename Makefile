@@ -43,6 +43,9 @@ $(NETLIST)/%.spice: xschem/%.sch $(wildcard xschem/*.sym)
 	  -o $(abspath $(NETLIST)) $<
 	@test -s $@ || { echo "netlist: $@ not written"; exit 1; }
 
+# The top netlist expands every child cell, so any schematic remakes it.
+$(NETLIST)/lna.spice: $(wildcard xschem/*.sch)
+
 clean:
 	rm -rf build
 
