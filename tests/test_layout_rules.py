@@ -87,36 +87,20 @@ def test_farthest_patch_reported_in_either_order(tmp_path, order):
 # ----------------------------------------------------------------------------
 # Wide-line spacing
 # ----------------------------------------------------------------------------
-def test_narrow_lines_at_minimum_space_pass(tmp_path):
-    shapes = [(METAL1, 0, 0, 0.3, 5), (METAL1, 0.5, 0, 0.8, 5)]
+# Two lines, and the spacing violations they must give, in um
+SPACING_CASES = {
+    "narrow lines at minimum space": ([(METAL1, 0, 0, 0.3, 5), (METAL1, 0.5, 0, 0.8, 5)], []),
+    "wide Metal1 too close": ([(METAL1, 0, 0, 0.4, 5), (METAL1, 0.6, 0, 0.8, 5)], [0.2]),
+    "wide Metal1 at rule space": ([(METAL1, 0, 0, 0.4, 5), (METAL1, 0.62, 0, 0.82, 5)], []),
+    "short run beside a wide line": ([(METAL1, 0, 0, 0.4, 5), (METAL1, 0.6, 0, 0.8, 1.0)], []),
+    "wide Metal3 needs more than Metal1": ([(METAL3, 0, 0, 0.5, 5), (METAL3, 0.73, 0, 0.93, 5)], [0.23]),
+}
+
+
+@pytest.mark.parametrize("shapes, expected", SPACING_CASES.values(), ids=SPACING_CASES.keys())
+def test_space_beside_wide_lines(tmp_path, shapes, expected):
     _, spacing = run(draw(tmp_path, shapes))
-    assert spacing == []
-
-
-def test_wide_metal1_too_close_fails(tmp_path):
-    shapes = [(METAL1, 0, 0, 0.4, 5), (METAL1, 0.6, 0, 0.8, 5)]
-    _, spacing = run(draw(tmp_path, shapes))
-    assert len(spacing) == 1
-    assert spacing[0].value_um == pytest.approx(0.2)
-
-
-def test_wide_metal1_at_rule_space_passes(tmp_path):
-    shapes = [(METAL1, 0, 0, 0.4, 5), (METAL1, 0.62, 0, 0.82, 5)]
-    _, spacing = run(draw(tmp_path, shapes))
-    assert spacing == []
-
-
-def test_short_run_beside_wide_line_passes(tmp_path):
-    shapes = [(METAL1, 0, 0, 0.4, 5), (METAL1, 0.6, 0, 0.8, 1.0)]
-    _, spacing = run(draw(tmp_path, shapes))
-    assert spacing == []
-
-
-def test_wide_metal3_needs_more_than_metal1(tmp_path):
-    shapes = [(METAL3, 0, 0, 0.5, 5), (METAL3, 0.73, 0, 0.93, 5)]
-    _, spacing = run(draw(tmp_path, shapes))
-    assert len(spacing) == 1
-    assert spacing[0].value_um == pytest.approx(0.23)
+    assert sorted(v.value_um for v in spacing) == pytest.approx(expected)
 
 
 def test_very_wide_line_needs_0_6_um(tmp_path):
