@@ -1,0 +1,328 @@
+# ============================================================================
+# iip3.py  two-tone command bench and the linearity datasheet
+# ============================================================================
+import argparse
+import json
+import os
+import sys
+import textwrap
+import time
+from concurrent.futures import ThreadPoolExecutor
+from pathlib import Path
+
+from . import spice, twotone
+from .corners import read_values
+from .tables import MeasureError, read_range
+
+DECK = spice.ROOT / "benches" / "twotone.sp"
+SOURCE = spice.ROOT / "benches" / "source.spice"
+RANGES = {"high": 1, "low": 0}
+LEVELS_DBM = (-40.0, -35.0, -30.0)
+TONES_FILE = "iip3_tones.json"
+COMMAND = "make iip3"
+
+# The kit's .spiceinit finds its compiled models through PDK, which a shell
+# outside make may have set to another kit.
+KIT = "ihp-sg13g2"
+
+
+# ----------------------------------------------------------------------------
+# Runs of one corner
+# ----------------------------------------------------------------------------
+def prepare(surroundings, transistors):
+    """Include text of the IP in the bench surroundings, and its compiled models."""
+    if transistors:
+        includes, osdi = surroundings.transistors(), []
+    else:
+        from . import model
+        prepared = model.prepare(surroundings, surroundings.folder / "model")
+        includes, osdi = prepared.includes, list(prepared.osdi)
+    if not includes.endswith("\n"):
+        includes += "\n"
+    return includes + f".include {SOURCE}\n", osdi
+
+
+def run_level(folder, deck, includes, osdi, mode, level):
+    """One two-tone run, its powers and its run time."""
+    folder.mkdir(parents=True, exist_ok=True)
+    (folder / "twotone_ip.spice").write_text(includes)
+    (folder / "twotone_level.spice").write_text(
+        f".param level_dbm = {level:g}\n.param gsel      = {RANGES[mode]}\n")
+    started = time.monotonic()
+    spice.run(deck, folder, osdi=osdi)
+    seconds = time.monotonic() - started
+    if read_range(folder) != mode:
+        raise MeasureError(f"{folder}: ran the {read_range(folder)} range, not {mode}")
+    return twotone.read_run(folder), seconds
+
+
+def measure(surroundings, transistors, jobs=1, levels=LEVELS_DBM):
+    """Tones and intercept of both ranges at the corner of the surroundings."""
+    os.environ["PDK"] = KIT
+    includes, osdi = prepare(surroundings, transistors)
+    if not DECK.is_file():
+        raise MeasureError(f"{DECK}: missing")
+    deck = DECK.read_text()
+
+    cases = [(mode, index, level) for mode in RANGES for index, level in enumerate(levels)]
+    with ThreadPoolExecutor(max_workers=max(1, jobs)) as pool:
+        futures = {case: pool.submit(run_level, surroundings.folder / f"twotone_{case[0]}_{case[1]}",
+                                     deck, includes, osdi, case[0], case[2])
+                   for case in cases}
+        results = {case: future.result() for case, future in futures.items()}
+
+    record = {"source": "transistors" if transistors else "model",
+              "corner": surroundings.corner, "vdd": surroundings.vdd, "temp": surroundings.temp}
+    for mode in RANGES:
+        rows = [results[(mode, index, level)][0] for index, level in enumerate(levels)]
+        tones = {key: [row[key] for row in rows]
+                 for key in ("input_dbm", "fundamental_dbm", "im3_dbm",
+                             "im3_lower_dbm", "im3_upper_dbm", "floor_dbm")}
+        try:
+            iip3, slopes = twotone.intercept(tones["input_dbm"], tones["fundamental_dbm"],
+                                             tones["im3_dbm"])
+        except MeasureError as error:
+            raise MeasureError(f"{mode} range: {error}") from None
+        tones.update(iip3_dbm=iip3, fundamental_slope=slopes[0], im3_slope=slopes[1],
+                     run_seconds=[results[(mode, index, level)][1]
+                                  for index, level in enumerate(levels)])
+        record[mode] = tones
+    return record
+
+
+def run_bench(transistors, jobs):
+    surroundings = spice.Surroundings()
+    record = measure(surroundings, transistors, jobs)
+    (surroundings.folder / TONES_FILE).write_text(json.dumps(record, indent=2) + "\n")
+    for mode in RANGES:
+        tones = record[mode]
+        print(f"iip3_{mode}_dbm = {tones['iip3_dbm']:.6g} dBm")
+        print(f"gain_{mode}_db = {tones['fundamental_dbm'][0] - tones['input_dbm'][0]:.6g} dB")
+        print(f"fundamental_slope_{mode} = {tones['fundamental_slope']:.4f}")
+        print(f"im3_slope_{mode} = {tones['im3_slope']:.4f}")
+
+
+# ----------------------------------------------------------------------------
+# Datasheet of make iip3
+# ----------------------------------------------------------------------------
+MODEL_CORNERS = ("typ", "slow_hot", "slow_cold", "fast_cold")
+TRANSISTOR_CORNERS = ("typ",)
+
+# Combinations of the corner grid that carry the corners of the specification
+P1DB_RUNS = {"typ": "typ", "slow_hot": "ss_1v08_105c", "slow_cold": "ss_1v08_m40c",
+             "fast_cold": "ff_1v32_m40c"}
+CORNER_GRID = spice.ROOT / "build" / "corners"
+
+
+def read_tones(folder):
+    """The tones record of one signoff sim run folder."""
+    found = sorted(Path(folder).glob(f"**/{TONES_FILE}"))
+    if not found:
+        raise MeasureError(f"{folder}: no {TONES_FILE}")
+    if len(found) > 1:
+        raise MeasureError(f"{folder}: {len(found)} files {TONES_FILE}, expected 1")
+    try:
+        record = json.loads(found[0].read_text())
+    except json.JSONDecodeError as error:
+        raise MeasureError(f"{found[0]}: {error}") from None
+    for mode in RANGES:
+        tones = record.get(mode)
+        if not isinstance(tones, dict):
+            raise MeasureError(f"{found[0]}: no {mode} range")
+        for key in ("input_dbm", "fundamental_dbm", "im3_dbm", "iip3_dbm", "run_seconds"):
+            if key not in tones:
+                raise MeasureError(f"{found[0]}: {mode} range has no {key}")
+    return record
+
+
+def p1db_low(corner):
+    """Low-range P1dB of the corner grid, or None where make corners left none."""
+    folder = CORNER_GRID / P1DB_RUNS[corner]
+    try:
+        values = read_values(folder)
+    except MeasureError:
+        return None
+    found = [value for row, _, value, _ in values if row == "p1db_low"]
+    return found[0] if found else None
+
+
+def collect(root):
+    """Every run of make iip3 under root, with the reason for each one missing."""
+    runs, missing = {}, {}
+    for source, corners in (("model", MODEL_CORNERS), ("transistors", TRANSISTOR_CORNERS)):
+        for corner in corners:
+            name = f"{source}_{corner}"
+            try:
+                runs[name] = read_tones(Path(root) / name)
+            except MeasureError as error:
+                missing[name] = str(error)
+    return runs, missing
+
+
+def summary(runs):
+    """The contents of iip3.json."""
+    result = {"command": COMMAND, "model": {}, "transistors": {}, "tones": {}}
+    for source, corners in (("model", MODEL_CORNERS), ("transistors", TRANSISTOR_CORNERS)):
+        for corner in corners:
+            name = f"{source}_{corner}"
+            record = runs.get(name)
+            result[source][corner] = {mode: record[mode]["iip3_dbm"] if record else None
+                                      for mode in RANGES}
+            if record:
+                result["tones"][name] = {mode: {key: record[mode][key] for key in
+                                                ("input_dbm", "fundamental_dbm", "im3_dbm")}
+                                         for mode in RANGES}
+    return result
+
+
+def figure(value, unit="dBm"):
+    return "not run" if value is None else f"{value:.1f} {unit}"
+
+
+def list_table(header, body):
+    lines = [".. list-table::", "   :header-rows: 1", ""]
+    for cells in [header] + body:
+        lines.append(f"   * - {cells[0]}")
+        lines += [f"     - {cell}" for cell in cells[1:]]
+    return lines
+
+
+def section(number, title):
+    heading = f"{number}. {title}"
+    return ["", heading, "-" * len(heading), ""]
+
+
+def paragraph(text):
+    return textwrap.wrap(text, 72)
+
+
+def document(result, runs, missing):
+    """doc/linearity.rst from the runs of make iip3."""
+    model, transistors = result["model"], result["transistors"]
+    lines = [f".. Generated by {COMMAND} (python -m lagstep_lna.iip3 table). Do not edit.",
+             "", "Linearity", "=========", ""]
+    lines += paragraph(
+        "The third-order intercept of lagstep-lna is measured with two tones of "
+        "equal power at 2.45 and 2.46 GHz in both gain ranges. The behavioural "
+        "model carries a cubic term in the M1 transconductance ahead of the range "
+        "split and a limit on the tank current set by the cascodes' headroom "
+        "after it, so the high range, whose output swing is four times that of "
+        "the low range, is expected to meet its limit first. The stretch row "
+        "iip3_high of the specification asks for at least -10 dBm in the high "
+        "range on the model.")
+
+    lines += section(1, "IIP3 on the model")
+    lines += ["The table gives the input-referred intercept of both ranges on the "
+              "behavioural model at the corners of the specification."]
+    lines = lines[:-1] + paragraph(lines[-1]) + [""]
+    body = []
+    for corner in MODEL_CORNERS:
+        values = model[corner]
+        body.append([corner, figure(values["high"]), figure(values["low"]),
+                     figure(p1db_low(corner))])
+    lines += list_table(["Corner", "IIP3, high range", "IIP3, low range",
+                         "P1dB, low range (schematic)"], body)
+
+    lines += section(2, "Model against transistors")
+    lines += paragraph(
+        "The same two-tone runs on the transistors, with lna_core extracted and "
+        "the other blocks from the schematic, check the model once at typ, as "
+        "the table shows.") + [""]
+    body = []
+    for mode in RANGES:
+        on_model, on_transistors = model["typ"][mode], transistors["typ"][mode]
+        difference = (None if on_model is None or on_transistors is None
+                      else on_model - on_transistors)
+        body.append([mode, figure(on_model), figure(on_transistors), figure(difference, "dB")])
+    lines += list_table(["Range", "Model", "Transistors (extracted core)",
+                         "Model minus transistors"], body)
+
+    lines += section(3, "Tones")
+    lines += paragraph(
+        "The levels and output powers behind each intercept are listed below. "
+        "Input is the available power of one tone from the 100 ohm differential "
+        "source. Output powers are the peak differential output voltage v(outp,outn) "
+        "referred to 100 ohm as v^2/(2 x 100 ohm), so the fundamental minus the "
+        "input is the gain over half the source EMF. The fundamental is the mean "
+        "of both tones, and IM3 the stronger of the products at 2.44 and 2.47 GHz.") + [""]
+    body = []
+    for name, record in runs.items():
+        for mode in RANGES:
+            tones = record[mode]
+            for index, level in enumerate(tones["input_dbm"]):
+                body.append([name, mode, f"{level:.1f}", f"{tones['fundamental_dbm'][index]:.2f}",
+                             f"{tones['im3_dbm'][index]:.2f}", f"{tones['run_seconds'][index]:.0f}"])
+    if body:
+        lines += list_table(["Run", "Range", "Input (dBm)", "Fundamental (dBm)", "IM3 (dBm)",
+                             "Run time (s)"], body)
+    else:
+        lines += ["No run gave tones."]
+
+    lines += section(4, "Measurement")
+    lines += paragraph(
+        f"Each level is a run of its own. The tones start at settle_time (1 us) "
+        f"from power-up, and the spectrum is taken over one period of the 10 MHz "
+        f"spacing (100 ns) that begins 20 ns later, so every tone and product "
+        f"falls on a bin. The time step is held at 5 ps through the run, because "
+        f"a step that the simulator varies with the waveform put spurious products "
+        f"within 30 dB of the true IM3. The levels are "
+        f"{', '.join(f'{level:g}' for level in LEVELS_DBM)} dBm a tone, well below "
+        f"the compression of either range. Lines of slope 1 and 3 are fitted to the "
+        f"fundamental and IM3 against the input, and their crossing is the IIP3. A "
+        f"run fails where the fitted slopes lie outside {twotone.FUNDAMENTAL_SLOPE[0]:g} "
+        f"to {twotone.FUNDAMENTAL_SLOPE[1]:g} and {twotone.IM3_SLOPE[0]:g} to "
+        f"{twotone.IM3_SLOPE[1]:g}, or where IM3 lies within "
+        f"{twotone.FLOOR_MARGIN_DB:g} dB of the highest bin between 2.0 and 2.4 GHz "
+        f"or 2.51 and 2.9 GHz.")
+
+    if missing:
+        lines += section(5, "Runs that gave no result")
+        lines += paragraph("The runs below gave no tones, and their figures read not run.") + [""]
+        lines += list_table(["Run", "Reason"], [[name, reason] for name, reason in missing.items()])
+    if any(p1db_low(corner) is None for corner in MODEL_CORNERS):
+        lines += [""] + paragraph(
+            "A P1dB that reads not run was not in the corner grid under build/corners "
+            "when the page was written (make corners).")
+    return "\n".join(lines) + "\n"
+
+
+def write_table(root, output, page):
+    runs, missing = collect(root)
+    result = summary(runs)
+    Path(output).write_text(json.dumps(result, indent=2) + "\n")
+    Path(page).write_text(document(result, runs, missing))
+    for name, reason in missing.items():
+        print(f"lagstep_lna.iip3: {name}: {reason}", file=sys.stderr)
+    return 1 if missing else 0
+
+
+# ----------------------------------------------------------------------------
+# Command line
+# ----------------------------------------------------------------------------
+def main(argv=None):
+    parser = argparse.ArgumentParser(prog="lagstep_lna.iip3")
+    parser.add_argument("--transistors", action="store_true",
+                        help="run the two-tone decks on the transistors, not the model")
+    parser.add_argument("--jobs", type=int, default=int(os.environ.get("IIP3_JOBS", "1")),
+                        help="ngspice runs at once")
+    parser.add_argument("table", nargs="*", metavar="table ROOT JSON RST",
+                        help="write iip3.json and the datasheet from the runs under ROOT")
+    options = parser.parse_args(argv)
+
+    try:
+        if options.table:
+            if len(options.table) != 4 or options.table[0] != "table":
+                parser.error("expected: table ROOT JSON RST")
+            return write_table(*options.table[1:])
+        run_bench(options.transistors, options.jobs)
+    except (MeasureError, spice.SimulationError) as error:
+        print(f"lagstep_lna.iip3: {error}", file=sys.stderr)
+        return 1
+    except ImportError as error:
+        print(f"lagstep_lna.iip3: the model cannot be prepared: {error}", file=sys.stderr)
+        return 1
+    return 0
+
+
+if __name__ == "__main__":
+    sys.exit(main())
