@@ -193,3 +193,30 @@ png: doc/lna_core_layout.png
 
 doc/lna_core_layout.png: $(GDS)/lna_core.gds layout/lna_core_png.py
 	$(KLAYOUT) -r layout/lna_core_png.py
+
+# ----------------------------------------------------------------------------
+# Two-tone intercept
+# ----------------------------------------------------------------------------
+# The model's iip3 bench at the four corners of the specification, then the
+# transistor two-tone run at typ, one after another with two ngspice runs at
+# once inside each. A run that fails still leaves its folder and log, and
+# doc/linearity.rst marks it.
+IIP3          := build/iip3
+IIP3_CORNERS  := typ slow_hot slow_cold fast_cold
+IIP3_RUNS     := $(IIP3_CORNERS:%=model_%) transistors_typ
+
+.PHONY: iip3
+
+iip3: netlist venv extracted
+	@$(MAKE) --no-print-directory -j 1 $(IIP3_RUNS:%=$(IIP3)/%.log)
+	$(PYTHON) -m lagstep_lna.iip3 table $(IIP3) $(IIP3)/iip3.json doc/linearity.rst
+
+$(IIP3)/transistors_typ.log: FORCE
+	@rm -rf $(IIP3)/transistors_typ && mkdir -p $(IIP3)
+	-IIP3_JOBS=2 signoff sim linearity/lna.toml iip3_transistors --corner typ --samples 0 \
+	  --out $(IIP3)/transistors_typ > $@ 2>&1
+
+$(IIP3)/model_%.log: FORCE
+	@rm -rf $(IIP3)/model_$* && mkdir -p $(IIP3)
+	-IIP3_JOBS=2 signoff sim signoff/lna.toml iip3 --corner $* --samples 0 \
+	  --out $(IIP3)/model_$* > $@ 2>&1
