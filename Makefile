@@ -199,16 +199,19 @@ doc/lna_core_layout.png: $(GDS)/lna_core.gds layout/lna_core_png.py
 # ----------------------------------------------------------------------------
 # The model's iip3 bench at the four corners of the specification, then the
 # transistor two-tone run at typ, one after another with two ngspice runs at
-# once inside each. A run that fails still leaves its folder and log, and
-# doc/linearity.rst marks it.
+# once inside each. The p1db bench of both ranges at the same corners gives
+# the compression beside the intercept, two runs at once. A run that fails
+# still leaves its folder and log, and doc/linearity.rst marks it.
 IIP3          := build/iip3
 IIP3_CORNERS  := typ slow_hot slow_cold fast_cold
 IIP3_RUNS     := $(IIP3_CORNERS:%=model_%) transistors_typ
+P1DB_RUNS     := $(foreach corner,$(IIP3_CORNERS),p1db_$(corner)_high p1db_$(corner)_low)
 
 .PHONY: iip3
 
 iip3: netlist venv extracted
 	@$(MAKE) --no-print-directory -j 1 $(IIP3_RUNS:%=$(IIP3)/%.log)
+	@$(MAKE) --no-print-directory -j 2 $(P1DB_RUNS:%=$(IIP3)/%.log)
 	$(PYTHON) -m lagstep_lna.iip3 table $(IIP3) $(IIP3)/iip3.json doc/linearity.rst
 
 $(IIP3)/transistors_typ.log: FORCE
@@ -220,3 +223,8 @@ $(IIP3)/model_%.log: FORCE
 	@rm -rf $(IIP3)/model_$* && mkdir -p $(IIP3)
 	-IIP3_JOBS=2 signoff sim signoff/lna.toml iip3 --corner $* --samples 0 \
 	  --out $(IIP3)/model_$* > $@ 2>&1
+
+$(IIP3)/p1db_%.log: FORCE
+	@rm -rf $(IIP3)/p1db_$* && mkdir -p $(IIP3)
+	-signoff sim signoff/lna.toml p1db --corner $(subst _$(lastword $(subst _, ,$*)),,$*) \
+	  --samples 0 --at gsel=$(GSEL_$(lastword $(subst _, ,$*))) --out $(IIP3)/p1db_$* > $@ 2>&1

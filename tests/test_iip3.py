@@ -73,3 +73,13 @@ def test_record_without_range(tmp_path):
 def test_missing_run(tmp_path):
     with pytest.raises(MeasureError, match="no iip3_tones.json"):
         iip3.read_tones(tmp_path / "model_typ")
+
+
+def test_failed_run_gives_its_reason(tmp_path):
+    folder = tmp_path / "model_typ" / "spec" / "iip3" / "typ"
+    folder.mkdir(parents=True)
+    (folder / "command.log").write_text("starting\nlagstep_lna.iip3: low range: slopes 0.500\n\n")
+    runs, missing = iip3.collect(tmp_path)
+    assert "model_typ" not in runs
+    assert missing["model_typ"] == "lagstep_lna.iip3: low range: slopes 0.500"
+    assert missing["transistors_typ"].endswith("no iip3_tones.json")
