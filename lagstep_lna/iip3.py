@@ -65,11 +65,15 @@ def measure(surroundings, transistors, jobs=1, levels=LEVELS_DBM):
     deck = DECK.read_text()
 
     cases = [(mode, index, level) for mode in RANGES for index, level in enumerate(levels)]
-    with ThreadPoolExecutor(max_workers=max(1, jobs)) as pool:
+    pool = ThreadPoolExecutor(max_workers=max(1, jobs))
+    try:
         futures = {case: pool.submit(run_level, surroundings.folder / f"twotone_{case[0]}_{case[1]}",
                                      deck, includes, osdi, case[0], case[2])
                    for case in cases}
         results = {case: future.result() for case, future in futures.items()}
+    finally:
+        # A failed run cancels those not yet started
+        pool.shutdown(cancel_futures=True)
 
     record = {"source": "transistors" if transistors else "model",
               "corner": surroundings.corner, "vdd": surroundings.vdd, "temp": surroundings.temp}
