@@ -83,3 +83,31 @@ def test_failed_run_gives_its_reason(tmp_path):
     assert "model_typ" not in runs
     assert missing["model_typ"] == "lagstep_lna.iip3: low range: slopes 0.500"
     assert missing["transistors_typ"].endswith("no iip3_tones.json")
+
+
+def test_model_includes_in_place_of_transistors(tmp_path, monkeypatch):
+    import sys
+    import types
+
+    calls = []
+
+    class Prepared:
+        includes = ".include /models/lna_model.spice"
+        osdi = ("/models/lna_model.osdi",)
+
+    def prepare(surroundings, folder):
+        calls.append(folder)
+        return Prepared()
+
+    class Surroundings:
+        folder = tmp_path
+
+        def transistors(self):
+            raise AssertionError("the model run must not take the transistors")
+
+    monkeypatch.setitem(sys.modules, "lagstep_lna.model", types.SimpleNamespace(prepare=prepare))
+    includes, osdi = iip3.prepare(Surroundings(), transistors=False)
+    assert includes.splitlines() == [".include /models/lna_model.spice",
+                                     f".include {iip3.SOURCE}"]
+    assert osdi == ["/models/lna_model.osdi"]
+    assert calls == [tmp_path / "model"]
