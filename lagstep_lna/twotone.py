@@ -48,7 +48,7 @@ def window_periods(length):
 
 
 def spectrum(time, values, start, length):
-    """Peak amplitudes on the bins of the tone spacing over one window."""
+    """Peak amplitudes on the bins of one window, 1/length apart."""
     periods = window_periods(length)
     stop = start + length
     if start < time[0] - 1e-15 or stop > time[-1] + 1e-15:
