@@ -206,6 +206,43 @@ def paragraph(text):
     return textwrap.wrap(text, 72)
 
 
+def tones_section(runs):
+    """Levels, powers and fitted slopes of every run."""
+    lines = section(3, "Tones")
+    lines += paragraph(
+        "The levels and output powers behind each intercept are listed below. "
+        "Input is the available power of one tone from the 100 ohm differential "
+        "source. Output powers are the peak differential output voltage v(outp,outn) "
+        "referred to 100 ohm as v^2/(2 x 100 ohm), so the fundamental minus the "
+        "input is the gain over half the source EMF. The fundamental is the mean "
+        "of both tones, and IM3 the stronger of the products at 2.44 and 2.47 GHz.") + [""]
+    body = []
+    for name, record in runs.items():
+        for mode in RANGES:
+            tones = record[mode]
+            for index, level in enumerate(tones["input_dbm"]):
+                body.append([name, mode, f"{level:.1f}", f"{tones['fundamental_dbm'][index]:.2f}",
+                             f"{tones['im3_dbm'][index]:.2f}", f"{tones['run_seconds'][index]:.0f}"])
+    if not body:
+        lines += ["No run gave tones."]
+        return lines
+    lines += list_table(["Run", "Range", "Input (dBm)", "Fundamental (dBm)", "IM3 (dBm)",
+                         "Run time (s)"], body)
+    lines += [""] + paragraph(
+        "Run time is the wall-clock time of one ngspice run, with two runs at once. "
+        "The slopes fitted to these levels are given below with the intercept "
+        "that they give.") + [""]
+    body = []
+    for name, record in runs.items():
+        for mode in RANGES:
+            tones = record[mode]
+            slopes = [tones.get(key) for key in ("fundamental_slope", "im3_slope")]
+            body.append([name, mode] + ["not recorded" if value is None else f"{value:.3f}"
+                                        for value in slopes] + [figure(tones["iip3_dbm"])])
+    lines += list_table(["Run", "Range", "Fundamental slope", "IM3 slope", "IIP3"], body)
+    return lines
+
+
 def document(root, result, runs, missing):
     """doc/linearity.rst from the runs of make iip3."""
     model, transistors = result["model"], result["transistors"]
@@ -245,26 +282,7 @@ def document(root, result, runs, missing):
     lines += list_table(["Range", "Model", "Transistors (extracted core)",
                          "Model minus transistors"], body)
 
-    lines += section(3, "Tones")
-    lines += paragraph(
-        "The levels and output powers behind each intercept are listed below. "
-        "Input is the available power of one tone from the 100 ohm differential "
-        "source. Output powers are the peak differential output voltage v(outp,outn) "
-        "referred to 100 ohm as v^2/(2 x 100 ohm), so the fundamental minus the "
-        "input is the gain over half the source EMF. The fundamental is the mean "
-        "of both tones, and IM3 the stronger of the products at 2.44 and 2.47 GHz.") + [""]
-    body = []
-    for name, record in runs.items():
-        for mode in RANGES:
-            tones = record[mode]
-            for index, level in enumerate(tones["input_dbm"]):
-                body.append([name, mode, f"{level:.1f}", f"{tones['fundamental_dbm'][index]:.2f}",
-                             f"{tones['im3_dbm'][index]:.2f}", f"{tones['run_seconds'][index]:.0f}"])
-    if body:
-        lines += list_table(["Run", "Range", "Input (dBm)", "Fundamental (dBm)", "IM3 (dBm)",
-                             "Run time (s)"], body)
-    else:
-        lines += ["No run gave tones."]
+    lines += tones_section(runs)
 
     lines += section(4, "Compression")
     lines += paragraph(
