@@ -20,7 +20,13 @@ noise v(outp, outn) Vemf lin 1 2.45G 2.45G 1
 setplot noise1
 wrdata noise.txt inoise_spectrum
 
-* Contributions of each device, for the log
-print all
+* Output noise of each device at 2.45 GHz, in V/sqrt(Hz)
+print all > noise_devices.txt
+
+* Band sweep for the noise figure plot
+* A swept noise run adds an integrated plot, so its densities are noise2.
+noise v(outp, outn) Vemf lin 31 2.30G 2.60G
+setplot noise2
+wrdata noise_sweep.txt inoise_spectrum
 .endc
 .end

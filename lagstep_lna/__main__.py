@@ -90,6 +90,21 @@ def measure_noise(folder):
     value = sparams.at(frequency, inoise, F0)
     mode = read_range(folder)
     figures.add(f"nf_{mode}_db", noise.noise_figure_db(value, SOURCE_OHM), "dB")
+
+    # The band sweep must meet the single point at 2.45 GHz
+    sweep_frequency, (sweep,) = read_vectors(folder / "noise_sweep.txt", 1)
+    if not np.isclose(sparams.at(sweep_frequency, sweep, F0), value, rtol=1e-6, atol=0.0):
+        raise MeasureError("noise_sweep.txt differs from noise.txt at 2.45 GHz")
+    figures.add(f"nf_{mode}_band_max_db",
+                np.max(noise.noise_figure_db(sweep[sparams.band(sweep_frequency, *BAND)], SOURCE_OHM)),
+                "dB")
+
+    sources, total = noise.read_contributions(folder / "noise_devices.txt")
+    shares = noise.noise_shares(sources, total)
+    if shares["m1"] == 0.0:
+        raise MeasureError("no contribution of M1 in noise_devices.txt")
+    for group, share in shares.items():
+        figures.add(f"share_{group}_pct", share, "%")
     return figures
 
 
