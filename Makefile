@@ -193,3 +193,13 @@ png: doc/lna_core_layout.png
 
 doc/lna_core_layout.png: $(GDS)/lna_core.gds layout/lna_core_png.py
 	$(KLAYOUT) -r layout/lna_core_png.py
+
+# ----------------------------------------------------------------------------
+# Datasheet
+# ----------------------------------------------------------------------------
+# Reads the latest runs and starts none: the sign-off run of make check, the
+# grid of make corners, the extraction and the two-tone record of make iip3.
+.PHONY: datasheet
+
+datasheet: venv
+	$(PYTHON) -m lagstep_lna.datasheet --root . --output doc

@@ -174,6 +174,7 @@ The other targets are listed below.
 | make rules | the project's own LU.b and wide-line spacing checks on the drawn core |
 | make m1y | Y-parameters of one M1 in four netlist forms |
 | make png | doc/lna_core_layout.png from the GDS |
+| make datasheet | doc/datasheet.rst and its plots, from the latest sign-off run, grid, extraction and two-tone record |
 | make clean | removes build/ |
 
 `make -j 4 corners` runs twelve combinations of ss, tt and ff with 1.08 and
