@@ -87,7 +87,25 @@ def test_function_figure_named_for_the_range(tmp_path):
 @pytest.mark.parametrize("level, name", [(0, "nf_low_db"), (1, "nf_high_db")])
 def test_noise_figure_named_for_the_range(tmp_path, level, name):
     (tmp_path / "noise.txt").write_text(" 2.45e9 1.0e-9\n")
+    (tmp_path / "noise_sweep.txt").write_text(" 2.40e9 1.1e-9\n 2.45e9 1.0e-9\n 2.50e9 1.1e-9\n")
+    (tmp_path / "noise_devices.txt").write_text(
+        "onoise_n.xdut.xcore.xm1p.nsg13_lv_nmos = 4e-9\n"
+        "onoise_n.xdut.xcore.xm1p.nsg13_lv_nmos_idid = 4e-9\n"
+        "onoise_r.xlgp.rloss = 3e-9\n"
+        "onoise_r.xlgp.rloss_thermal = 3e-9\n"
+        "onoise_spectrum = 5e-9\n")
     (tmp_path / "range.txt").write_text(f" 1.0 {level}.0\n")
     result = run_bench("noise", tmp_path)
     assert result.returncode == 0, result.stderr
     assert result.stdout.startswith(f"{name} = ")
+    assert "share_m1_pct = 64 %" in result.stdout
+    assert "share_lg_pct = 36 %" in result.stdout
+
+
+def test_noise_sweep_off_the_point_fails(tmp_path):
+    (tmp_path / "noise.txt").write_text(" 2.45e9 1.0e-9\n")
+    (tmp_path / "noise_sweep.txt").write_text(" 2.40e9 1.1e-9\n 2.45e9 1.2e-9\n 2.50e9 1.1e-9\n")
+    (tmp_path / "range.txt").write_text(" 1.0 1.0\n")
+    result = run_bench("noise", tmp_path)
+    assert result.returncode != 0
+    assert "noise_sweep.txt differs" in result.stderr
