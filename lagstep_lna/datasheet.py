@@ -20,6 +20,7 @@ from .tables import MeasureError, read_vectors
 COMMAND = "make datasheet"
 CONFIG = "signoff/lna.toml"
 SIGNOFF = f"signoff run {CONFIG}"
+CORE_SIGNOFF = "signoff run signoff/lna_core.toml"
 GRID = "make corners"
 IIP3 = "make iip3"
 EXTRACTION = "make extracted"
@@ -426,12 +427,8 @@ def capacitance_table(wiring, mims, mim_value):
     ]
 
 
-def core_area(gds, report_path):
-    """Width and height of the drawn core in um, from signoff's figures or the GDS."""
-    report = read_json(report_path)
-    figures = report.get("figures", {})
-    if "lna_core.width_um" in figures and "lna_core.height_um" in figures:
-        return figures["lna_core.width_um"], figures["lna_core.height_um"], f"lna_core report"
+def core_area(gds):
+    """Width and height of the drawn core in um, from its GDS."""
     import klayout.db as db
 
     layout = db.Layout()
@@ -443,7 +440,27 @@ def core_area(gds, report_path):
     if not cells:
         raise MeasureError(f"{gds}: no top cell lna_core")
     box = cells[0].dbbox()
-    return box.width(), box.height(), "make core"
+    return box.width(), box.height()
+
+
+LAYOUT_CHECKS = ("drc", "lvs", "pex", "spec")
+
+
+def core_checks(report_path):
+    """Status of the layout checks in the drawn core's own sign-off run."""
+    report = read_json(report_path)
+    checks = report.get("checks")
+    if not isinstance(checks, dict):
+        raise MeasureError(f"{report_path}: no checks")
+    status = {}
+    for name in LAYOUT_CHECKS:
+        if name in report.get("not_run", []):
+            status[name] = "not run"
+        elif name in checks:
+            status[name] = checks[name].get("status", "no status")
+        else:
+            raise MeasureError(f"{report_path}: check {name} neither run nor listed as not run")
+    return status, report.get("verdict", "no verdict")
 
 
 # ----------------------------------------------------------------------------
@@ -890,13 +907,18 @@ def section_mismatch(run):
     return lines
 
 
-def section_layout(capacitance, area, magic_path):
-    width, height, source = area
+def section_layout(capacitance, area, checks, magic_path):
+    width, height = area
+    status, verdict = checks
     lines = heading(12, "Layout")
     lines += paragraph(
         f"The drawn core lna_core measures {width:.1f} x {height:.1f} um "
-        f"({width * height:.0f} um2, from {source}). Area is reported and gates nothing. "
-        "Ld, Lis, Ls and Lg stay outside the core as lumped models.")
+        f"({width * height:.0f} um2, from build/gds/lna_core.gds of make core). Area is "
+        "reported and gates nothing. Ld, Lis, Ls and Lg stay outside the core as lumped "
+        f"models. The core's own sign-off run ({CORE_SIGNOFF}) ended {verdict}, with the "
+        "layout checks below.")
+    lines += [""]
+    lines += simple_table(["Check", "Status"], [[name, text] for name, text in status.items()])
     lines += [""]
     lines += paragraph(
         "The extracted capacitance of each net is compared with the budget of the layout "
@@ -1109,7 +1131,8 @@ def build(sources, output):
     iip3 = read_iip3(sources.iip3)
     need(sources.linearity)
     gains = model_gains(run)
-    area = core_area(sources.gds, need(sources.core_report))
+    area = core_area(sources.gds)
+    checks = core_checks(sources.core_report)
     capacitance = capacitance_table(wiring, mims, lambda width, length: mim_femtofarad(
         sources.pdk_models, width, length))
     pending = read_pending(sources.pending)
@@ -1131,7 +1154,7 @@ def build(sources, output):
     lines += section_settling(run)
     lines += section_mismatch(run)
     lines += section_model(run, gains, PLOTS["model"])
-    lines += section_layout(capacitance, area, "build/pex/lna_core.magic.spice")
+    lines += section_layout(capacitance, area, checks, "build/pex/lna_core.magic.spice")
     lines += section_not_run(run, pending)
     text = "\n".join(lines) + "\n"
 
