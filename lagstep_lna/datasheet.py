@@ -200,6 +200,9 @@ class Run:
                                + (f" at {condition}" if condition else ""))
         return values
 
+    def missed(self, name):
+        return any(not entry["met"] for entry in self.entries if entry["row"] == name)
+
     def samples(self, name):
         values = [entry["value"] for entry in self.entries
                   if entry["row"] == name and entry["value"] is not None]
@@ -237,7 +240,7 @@ def bounds(limit):
 
 
 def worst(values, limit):
-    """Corner and value closest to the limit, or the spread for no limit."""
+    """Corner and value with the least margin to the limit."""
     low, high = bounds(limit)
     if low is None and high is None:
         raise MeasureError(f"no limit in '{limit}'")
@@ -324,10 +327,12 @@ def read_grid(path):
                 text = cell.replace("FAIL", "").strip(" ,")
                 if cell.startswith("FAIL"):
                     entry["failed"].append(name)
+                if text in ("not run", "no value"):
+                    continue
                 try:
                     entry["values"][name] = float(text)
                 except ValueError:
-                    pass
+                    raise MeasureError(f"{path}: row {label} reads '{cell}' at {name}") from None
     if not grid:
         raise MeasureError(f"{path}: no grid tables")
     return grid, kind
@@ -340,7 +345,7 @@ def grid_worst(grid, row, unit=""):
     entry = grid[label]
     if not entry["values"]:
         raise MeasureError(f"doc/corners.rst: row {label} has no value")
-    return worst(entry["values"], entry["limit"])
+    return worst(entry["values"], entry["limit"]) + (entry["failed"],)
 
 
 # ----------------------------------------------------------------------------
@@ -655,12 +660,16 @@ def section_conditions(run):
 
 
 def row_line(run, name, title, unit, digits=3):
+    """Title, limit, typical and worst corner of a row, with MISSED where it failed."""
     values = run.row(name)
     limit = run.limits[name]
     corner, value = worst(values, limit)
     typical = values.get("typ")
+    worst_text = f"{with_unit(value, unit, digits)}, {corner}" if len(values) > 1 else "typical only"
+    if run.missed(name):
+        worst_text += ", MISSED"
     return [title, limit_text(limit, unit), with_unit(typical, unit, digits) if typical is not None else "",
-            f"{with_unit(value, unit, digits)}, {corner}" if len(values) > 1 else "typical only"]
+            worst_text]
 
 
 def section_bias(run):
@@ -746,8 +755,9 @@ def section_electrical(run, grid, grid_kind):
         for name, title, unit in rows:
             cells = row_line(run, name, title, unit)
             try:
-                corner, value = grid_worst(grid, name, unit)
-                cells.append(f"{with_unit(value, unit)}, {corner}")
+                corner, value, failed = grid_worst(grid, name, unit)
+                text = f"{with_unit(value, unit)}, {corner}"
+                cells.append(text + (f", MISSED at {' and '.join(failed)}" if failed else ""))
             except MeasureError:
                 cells.append("not a grid row")
             body.append(cells)

@@ -169,6 +169,16 @@ def test_row_lands_with_limit_typical_and_worst(tmp_path):
     assert cells[2:] == ["-18.7 dB", "-15.0 dB, slow_hot"]
 
 
+def test_missed_row_is_marked(tmp_path):
+    run = small_run(tmp_path)
+    for entry in run.entries:
+        if entry["row"] == "gain_high" and entry["where"] == "slow_hot":
+            entry["met"] = False
+    cells = datasheet.row_line(run, "gain_high", "Voltage gain, 2.45 GHz", "dB")
+    assert cells[3] == "24.5 dB, slow_hot, MISSED"
+    assert not datasheet.row_line(run, "sdd11_high", "Sdd11", "dB")[3].endswith("MISSED")
+
+
 def test_schematic_run_is_labelled_schematic(tmp_path):
     run = small_run(tmp_path, drawn=False)
     assert run.label == "schematic, signoff run signoff/lna.toml"
@@ -325,9 +335,16 @@ def test_grid_worst_reads_the_corner_page(tmp_path):
     path.write_text(GRID_PAGE)
     grid, kind = datasheet.read_grid(path)
     assert kind == "extracted"
-    assert datasheet.grid_worst(grid, "gain_high", "dB") == ("ss_1v08_105c", 24.48)
+    assert datasheet.grid_worst(grid, "gain_high", "dB") == ("ss_1v08_105c", 24.48, [])
     with pytest.raises(MeasureError, match="no row nf_high"):
         datasheet.grid_worst(grid, "nf_high", "dB")
+
+    path.write_text(GRID_PAGE.replace("     - 24.48", "     - FAIL 14.2"))
+    grid, _ = datasheet.read_grid(path)
+    assert datasheet.grid_worst(grid, "gain_high", "dB") == ("ss_1v08_105c", 14.2, ["ss_1v08_105c"])
+    path.write_text(GRID_PAGE.replace("     - 24.48", "     - 24.4x"))
+    with pytest.raises(MeasureError, match="corners.rst: row gain_high \\(dB\\) reads '24.4x'"):
+        datasheet.read_grid(path)
 
 
 def test_capacitance_against_budget(tmp_path):
