@@ -634,14 +634,17 @@ def section_conditions(run):
     temperatures = [corner["temp"] for corner in run.corners]
     reference = run.over_corners("op", "reference_ua")
     (_, least), (_, greatest) = spread(reference)
+    typical = next((corner for corner in run.corners if corner["name"] == "typ"), None)
+    if typical is None:
+        raise MeasureError(f"{CONFIG}: no corner typ")
     lines = heading(3, "Operating conditions")
     lines += paragraph("The IP operates under the conditions below, in every combination of "
                        "them.")
     lines += [""]
     lines += simple_table(
         ["Parameter", "Least", "Typical", "Greatest", "Unit"],
-        [["Supply vdd", fmt(min(supplies)), "1.20", fmt(max(supplies)), "V"],
-         ["Temperature", f"{min(temperatures):g}", "27", f"{max(temperatures):g}", "C"],
+        [["Supply vdd", fmt(min(supplies)), fmt(typical["vdd"]), fmt(max(supplies)), "V"],
+         ["Temperature", f"{min(temperatures):g}", f"{typical['temp']:g}", f"{max(temperatures):g}", "C"],
          ["Reference current into iref", fmt(least), fmt(reference["typ"]), fmt(greatest), "uA"],
          ["gsel, high range", "", "vdd", "", ""],
          ["gsel, low range", "", "vss", "", ""]])
