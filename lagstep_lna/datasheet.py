@@ -143,13 +143,13 @@ FIGURE_LINE = re.compile(r"^([A-Za-z_]\w*) = ([-+]?[0-9.]+(?:[eE][-+]?[0-9]+)?)(
 
 
 def read_figures(folder):
-    """Figures a bench run printed, from its deck's log and its post step's."""
+    """Figures a bench run printed, from the logs of its deck, post step or command."""
     folder = Path(folder)
     if not folder.is_dir():
         raise MeasureError(f"{folder}: no run")
-    logs = [folder / name for name in ("run.log", "post.log") if (folder / name).is_file()]
+    logs = [folder / name for name in ("run.log", "post.log", "command.log") if (folder / name).is_file()]
     if not logs:
-        raise MeasureError(f"{folder}/run.log: missing")
+        raise MeasureError(f"{folder}: no run.log, post.log or command.log")
     figures = {}
     for log in logs:
         for line in log.read_text(errors="replace").splitlines():

@@ -38,12 +38,12 @@ def write_iip3(path, offset=0.0):
 
 
 def write_model_runs(run_folder, transistor_gains):
-    """Figures of the model command bench, as it prints them, at each corner."""
+    """command.log of the model bench at each corner, as signoff leaves it."""
     for corner, transistors in transistor_gains.items():
         folder = run_folder / "spec" / "model" / corner
         folder.mkdir(parents=True, exist_ok=True)
         model = transistors - 0.3
-        folder.joinpath("run.log").write_text(
+        folder.joinpath("command.log").write_text(
             f"gain_high_db = {model:.4f} dB\n"
             f"gain_low_db = {model - 12.0:.4f} dB\n"
             f"step_db = 12.0 dB\n"
