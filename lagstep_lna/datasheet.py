@@ -262,7 +262,7 @@ def spread(values):
     return ordered[0], ordered[-1]
 
 
-def fmt(value, digits=3):
+def figure_text(value, digits=3):
     """Engineering text of a figure, with digits significant figures."""
     if value is None or not math.isfinite(value):
         raise MeasureError(f"figure {value} is not finite")
@@ -276,7 +276,7 @@ def fmt(value, digits=3):
 
 
 def with_unit(value, unit, digits=3):
-    return f"{fmt(value, digits)} {unit}".strip()
+    return f"{figure_text(value, digits)} {unit}".strip()
 
 
 def limit_text(limit, unit):
@@ -643,9 +643,9 @@ def section_conditions(run):
     lines += [""]
     lines += simple_table(
         ["Parameter", "Least", "Typical", "Greatest", "Unit"],
-        [["Supply vdd", fmt(min(supplies)), fmt(typical["vdd"]), fmt(max(supplies)), "V"],
+        [["Supply vdd", figure_text(min(supplies)), figure_text(typical["vdd"]), figure_text(max(supplies)), "V"],
          ["Temperature", f"{min(temperatures):g}", f"{typical['temp']:g}", f"{max(temperatures):g}", "C"],
-         ["Reference current into iref", fmt(least), fmt(reference["typ"]), fmt(greatest), "uA"],
+         ["Reference current into iref", figure_text(least), figure_text(reference["typ"]), figure_text(greatest), "uA"],
          ["gsel, high range", "", "vdd", "", ""],
          ["gsel, low range", "", "vss", "", ""]])
     lines += ["", "The sign-off runs cover the corners listed in the next table.", ""]
@@ -688,7 +688,7 @@ def section_bias(run):
     low = run.over_corners("op", "idd_low_ma")
     (least_corner, least), (most_corner, most) = spread(low)
     body.append(["Supply current, low range", "reported", with_unit(low["typ"], "mA"),
-                 f"{fmt(least)} to {fmt(most)} mA"])
+                 f"{figure_text(least)} to {figure_text(most)} mA"])
     body.append(row_line(run, "power_sequence_peak", "Peak supply current at power-up", "mA"))
     body.append(row_line(run, "bias_settled", "Power-up time, idd within 1 %", "ns"))
     body.append(row_line(run, "replica_loop_margin", "Replica loop phase margin", "deg"))
@@ -697,7 +697,7 @@ def section_bias(run):
     for name, title in (("vbias_v", "vbias"), ("vcas_v", "vcas")):
         values = run.over_corners("op", name)
         (_, least), (_, most) = spread(values)
-        body.append([title, "reported", with_unit(values["typ"], "V"), f"{fmt(least)} to {fmt(most)} V"])
+        body.append([title, "reported", with_unit(values["typ"], "V"), f"{figure_text(least)} to {figure_text(most)} V"])
     lines += simple_table(["Parameter", "Specification", "Typical", "Worst corner"], body)
     lines += [""]
     lines += paragraph("The peak supply current of each power-up order at typ is given in the "
@@ -827,8 +827,8 @@ def section_linearity(run, iip3, plot_name):
     lines += [""]
     difference = {mode: iip3["model"]["typ"][mode] - iip3["transistors"][mode] for mode in RANGES}
     lines += paragraph(
-        f"At typ the model reads {fmt(difference['high'], 2)} dB against the transistors in "
-        f"the high range and {fmt(difference['low'], 2)} dB in the low range. "
+        f"At typ the model reads {figure_text(difference['high'], 2)} dB against the transistors in "
+        f"the high range and {figure_text(difference['low'], 2)} dB in the low range. "
         "doc/linearity.rst gives the measurement in full.")
     lines += figure_block(plot_name,
                           f"Fundamental and IM3 output against input level at typ, both ranges, "
