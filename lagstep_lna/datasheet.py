@@ -200,6 +200,15 @@ class Run:
                                + (f" at {condition}" if condition else ""))
         return values
 
+    def conditions(self, name):
+        """Conditions a row was run at besides its corner, such as cpad=40f."""
+        found = set()
+        for entry in self.entries:
+            words = entry["where"].split()
+            if entry["row"] == name and len(words) > 1 and words[0] in self.corner_names:
+                found.add(" ".join(words[1:]))
+        return found
+
     def missed(self, name):
         return any(not entry["met"] for entry in self.entries if entry["row"] == name)
 
@@ -593,6 +602,12 @@ def section_ports(run):
     cpad = deck_value(deck, r"^\.param cpad\s*=\s*(\S+)", "cpad")
     bond_l = deck_value(deck, r"^Lbwp\s+\S+\s+\S+\s+(\S+)", "bondwire inductance")
     bond_r = deck_value(deck, r"^Rbwp\s+\S+\s+\S+\s+(\S+)", "bondwire resistance")
+    lg_q = deck_value(deck, r"^XLgp\s.*\bq=(\S+)", "Q of Lg")
+    pads = sorted({condition for name in ("sdd11_high_pad", "sdd11_low_pad") for condition in run.conditions(name)},
+                  key=lambda condition: spice_number(condition.split("=", 1)[1]))
+    if len(pads) != 2 or not all(pad.startswith("cpad=") for pad in pads):
+        raise MeasureError(f"{run.folder}/spec/values.csv: pad rows at {', '.join(pads) or 'no pad'}")
+    pad_range = [spice_number(pad.split("=", 1)[1]) * 1e15 for pad in pads]
 
     lines = heading(2, "Pins and ports")
     lines += ["The cell lna has the ports in the table below.", ""]
@@ -606,10 +621,10 @@ def section_ports(run):
     lines += [""]
     lines += simple_table(
         ["Item", "Value, per side"],
-        [["Off-chip Lg", f"{spice_number(lg) * 1e9:g} nH, Q = 30 at 2.45 GHz"],
+        [["Off-chip Lg", f"{spice_number(lg) * 1e9:g} nH, Q = {lg_q} at 2.45 GHz"],
          ["Bondwire", f"{spice_number(bond_l) * 1e9:g} nH and {spice_number(bond_r):g} ohm"],
          ["Pad metal, nominal", f"{spice_number(cpad) * 1e15:g} fF"],
-         ["Pad metal, allowed range", "40 to 110 fF"],
+         ["Pad metal, allowed range", f"{pad_range[0]:g} to {pad_range[1]:g} fF"],
          ["ESD", "diodevdd_2kv to vdd, diodevss_2kv to vss"]])
     lines += [""]
     lines += paragraph(
@@ -620,10 +635,10 @@ def section_ports(run):
     body = []
     for mode in RANGES:
         row = f"sdd11_{mode}_pad"
-        for pad in ("40f", "110f"):
-            values = run.row(row, f"cpad={pad}")
+        for pad, metal in zip(pads, pad_range):
+            values = run.row(row, pad)
             corner, value = worst(values, run.limits[row])
-            body.append([f"{mode.capitalize()} range, {pad[:-1]} fF", limit_text(run.limits[row], "dB"),
+            body.append([f"{mode.capitalize()} range, {metal:g} fF", limit_text(run.limits[row], "dB"),
                          with_unit(values["typ"], "dB"), f"{with_unit(value, 'dB')}, {corner}"])
     lines += simple_table(["Range and pad metal", "Specification", "Typical", "Worst corner"], body)
     return lines
