@@ -24,7 +24,8 @@ wrdata noise.txt inoise_spectrum
 print all > noise_devices.txt
 
 * Band sweep for the noise figure plot
-* A swept noise run adds an integrated plot, so its densities are noise2.
+* The point run leaves noise1, so the sweep's densities are noise2 and its
+* integrated noise noise3. The post step checks the sweep against the point.
 noise v(outp, outn) Vemf lin 31 2.30G 2.60G
 setplot noise2
 wrdata noise_sweep.txt inoise_spectrum
