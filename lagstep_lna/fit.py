@@ -1,0 +1,349 @@
+# ============================================================================
+# fit.py  model parameters from the block runs of one corner
+# ============================================================================
+from pathlib import Path
+
+import numpy as np
+
+from .tables import MeasureError, read_table, read_vectors
+
+F0 = 2.45e9
+OMEGA = 2 * np.pi * F0
+RANGES = ("high", "low")
+
+# Column order of the joined circuit's operating point (joined.sp)
+OPERATING_POINT = ("gate_p", "gate_n", "source_p", "source_n", "drain_p", "drain_n",
+                   "cascode_p", "cascode_n", "out_p", "out_n", "cascode_gate",
+                   "steer", "steer_b", "supply", "iref", "idd")
+
+# Terminal order of the M1 Y-matrix columns (m1.sp): current, driven terminal
+M1_TERMINALS = ("g", "d", "s")
+
+# Core nets of each half and the model node they land on
+HALVES = {"p": {"inp": "in", "gp": "gate", "srcp": "source", "drp": "drain",
+                "casp": "cascode", "outp": "out"},
+          "n": {"inn": "in", "gn": "gate", "srcn": "source", "drn": "drain",
+                "casn": "cascode", "outn": "out"}}
+WITHIN = {("in", "gate"), ("gate", "source"), ("gate", "drain"), ("drain", "source"),
+          ("cascode", "out")}
+ACROSS = {("gate", "gate"), ("source", "source"), ("drain", "drain"), ("cascode", "cascode"),
+          ("out", "out"), ("gate", "drain"), ("gate", "source"), ("drain", "source")}
+ACROSS_NAMES = {("gate", "drain"): "gate_drain_cross", ("gate", "source"): "gate_source_cross",
+                ("drain", "source"): "drain_source_cross"}
+
+
+# ----------------------------------------------------------------------------
+# Readers
+# ----------------------------------------------------------------------------
+def read_single(path, count, complex_values=False):
+    """One row of COUNT vectors, as a list of values."""
+    _, vectors = read_vectors(path, count, complex_values)
+    if len(vectors[0]) != 1:
+        raise MeasureError(f"{path}: {len(vectors[0])} rows, expected 1")
+    return [vector[0] for vector in vectors]
+
+
+def read_operating_point(path):
+    return dict(zip(OPERATING_POINT, read_single(path, len(OPERATING_POINT))))
+
+
+def at_frequency(path, count, frequency=F0):
+    """Complex vectors of a wrdata file at FREQUENCY, which must be a point of it."""
+    scale, vectors = read_vectors(path, count, complex_values=True)
+    index = int(np.argmin(np.abs(scale - frequency)))
+    if abs(scale[index] - frequency) > 1e-6 * frequency:
+        raise MeasureError(f"{path}: no point at {frequency:g} Hz")
+    return [vector[index] for vector in vectors]
+
+
+# ----------------------------------------------------------------------------
+# Network fits
+# ----------------------------------------------------------------------------
+def parallel_rlc(frequency, impedance):
+    """R, L and C of a parallel RLC, least squares on its admittance."""
+    frequency = np.asarray(frequency, float)
+    admittance = 1 / np.asarray(impedance, complex)
+    omega = 2 * np.pi * frequency
+    conductance = np.mean(admittance.real)
+    centre = np.sqrt(omega.min() * omega.max())
+    basis = np.column_stack([omega / centre, -centre / omega])
+    (susceptance, reactive), *_ = np.linalg.lstsq(basis, admittance.imag, rcond=None)
+    capacitance, inverse_inductance = susceptance / centre, reactive * centre
+    if conductance <= 0 or capacitance <= 0 or inverse_inductance <= 0:
+        raise MeasureError("impedance is not a parallel RLC")
+    return 1 / conductance, 1 / inverse_inductance, capacitance
+
+
+def series_rlc(frequency, impedance):
+    """R, L and C of a series RLC, least squares on its impedance."""
+    frequency = np.asarray(frequency, float)
+    impedance = np.asarray(impedance, complex)
+    omega = 2 * np.pi * frequency
+    resistance = np.mean(impedance.real)
+    centre = np.sqrt(omega.min() * omega.max())
+    basis = np.column_stack([omega / centre, -centre / omega])
+    (reactance, elastic), *_ = np.linalg.lstsq(basis, impedance.imag, rcond=None)
+    inductance, elastance = reactance / centre, elastic * centre
+    if resistance < 0 or elastance <= 0:
+        raise MeasureError("impedance is not a series RLC")
+    return resistance, inductance, 1 / elastance
+
+
+def transconductance(gate, current, bias, span=0.08):
+    """gm1 and gm3 of id(vgs) about BIAS, from a fifth-order fit over +/-SPAN."""
+    gate = np.asarray(gate, float) - bias
+    current = np.asarray(current, float)
+    inside = np.abs(gate) <= span * (1 + 1e-9)
+    if np.count_nonzero(inside) < 8:
+        raise MeasureError("too few points of the transfer curve about the bias")
+    coefficients = np.polynomial.polynomial.polyfit(gate[inside], current[inside], 5)
+    return coefficients[1], coefficients[3]
+
+
+# ----------------------------------------------------------------------------
+# M1 elements from its Y-matrix
+# ----------------------------------------------------------------------------
+def m1_elements(matrix, r_gate):
+    """Model elements of M1 from its 3x3 Y-matrix (rows: current into g, d, s).
+
+    The series gate resistance is taken off first, so the capacitances are
+    those of the inner gate.
+    """
+    impedance = np.linalg.inv(np.asarray(matrix, complex))
+    impedance[0, 0] -= r_gate
+    inner = np.linalg.inv(impedance)
+    capacitance = inner.imag / OMEGA
+    conductance = inner.real
+    c_gs = -capacitance[0, 2]
+    c_gd = -capacitance[0, 1]
+    return {
+        "c_gs": c_gs, "c_gd": c_gd, "c_gb": capacitance[0, 0] - c_gs - c_gd,
+        "c_dg": capacitance[1, 0], "c_dd": capacitance[1, 1], "c_ds": capacitance[1, 2],
+        "c_sg": capacitance[2, 0], "c_sd": capacitance[2, 1], "c_ss": capacitance[2, 2],
+        "gm_rf": conductance[1, 0], "gds": conductance[1, 1],
+        "gmb_rf": -conductance[1, 2] - conductance[1, 0] - conductance[1, 1],
+    }
+
+
+# ----------------------------------------------------------------------------
+# Output limit
+# ----------------------------------------------------------------------------
+def fundamental(time, signal, frequency=F0, periods=5):
+    """Amplitude at FREQUENCY over the last PERIODS periods of a uniform record."""
+    time = np.asarray(time, float)
+    signal = np.asarray(signal, float)
+    window = time >= time[-1] - periods / frequency * (1 - 1e-6)
+    if np.count_nonzero(window) < 20 * periods:
+        raise MeasureError("record too short for its fundamental")
+    span = time[window]
+    phase = np.exp(-2j * np.pi * frequency * span)
+    return 2 * abs(np.mean(signal[window] * phase))
+
+
+def limiter(x, order):
+    """x / (1 + x^(2 order))^(1 / (2 order)), a clip whose knee sharpens with ORDER."""
+    return x / (1 + x ** (2 * order)) ** (1 / (2 * order))
+
+
+def describing_gain(x, order=1):
+    """Fundamental of limiter(x sin t) over x, the compression of the limit."""
+    theta = np.linspace(0, 2 * np.pi, 512, endpoint=False)
+    x = np.atleast_1d(np.asarray(x, float))
+    out = np.empty_like(x)
+    for index, value in enumerate(x):
+        if value < 1e-6:
+            out[index] = 1.0
+        else:
+            wave = limiter(value * np.sin(theta), order)
+            out[index] = 2 * np.mean(wave * np.sin(theta)) / value
+    return out
+
+
+ORDERS = (1, 2, 3, 4)
+
+
+def output_limit(current, output):
+    """Limit current and knee order of the tank current from stepped runs.
+
+    CURRENT is the linear signal current into the tank at each step and
+    OUTPUT the output fundamental. The smallest step sets the linear gain.
+    Every order is tried, each with its best limit, and the closest in dB
+    over all steps is kept.
+    """
+    current = np.asarray(current, float)
+    output = np.asarray(output, float)
+    order = np.argsort(current)
+    current, output = current[order], output[order]
+    if len(current) < 3 or current[0] <= 0 or np.any(output <= 0):
+        raise MeasureError("output limit needs three or more positive steps")
+    compression = output / current / (output[0] / current[0])
+    if compression[-1] > 10 ** (-0.01 / 20):
+        raise MeasureError("output does not compress over the steps")
+    measured = 20 * np.log10(compression)
+
+    best = None
+    candidates = np.geomspace(current[-1] / 30, current[-1] * 30, 241)
+    for knee in ORDERS:
+        errors = [np.sum((20 * np.log10(describing_gain(current / limit, knee)) - measured) ** 2)
+                  for limit in candidates]
+        index = int(np.argmin(errors))
+        if 0 < index < len(candidates) - 1 and (best is None or errors[index] < best[0]):
+            best = (errors[index], candidates[index], knee)
+    if best is None:
+        raise MeasureError("output limit outside the fitted span")
+
+    _, limit, knee = best
+    low, high = limit / 1.03, limit * 1.03
+    for _ in range(30):
+        left, right = low * (high / low) ** (1 / 3), low * (high / low) ** (2 / 3)
+        error_left, error_right = (np.sum((20 * np.log10(describing_gain(current / value, knee))
+                                           - measured) ** 2) for value in (left, right))
+        if error_left < error_right:
+            high = right
+        else:
+            low = left
+    return np.sqrt(low * high), knee
+
+
+# ----------------------------------------------------------------------------
+# Wiring capacitance by model node
+# ----------------------------------------------------------------------------
+def wiring_parameters(capacitors):
+    """c_wire_* of the model from {(net, net): farad} of the core netlist.
+
+    A pair that the model has no element for is split to ground at both ends,
+    so no capacitance is dropped. Both halves are averaged.
+    """
+    names = ["in", "gate", "source", "drain", "cascode", "out"]
+    sums = {f"c_wire_{name}": 0.0 for name in names}
+    for a, b in sorted(WITHIN):
+        sums[f"c_wire_{a}_{b}"] = 0.0
+    for a, b in sorted(ACROSS):
+        sums[f"c_wire_{ACROSS_NAMES.get((a, b), f'{a}_{b}')}"] = 0.0
+
+    def place(net):
+        for side, nets in HALVES.items():
+            if net in nets:
+                return side, nets[net]
+        return None, None
+
+    def ordered(a, b, known):
+        return (b, a) if (b, a) in known else (a, b)
+
+    for (net_a, net_b), value in capacitors.items():
+        side_a, node_a = place(net_a)
+        side_b, node_b = place(net_b)
+        if node_a is None and node_b is None:
+            continue
+        if node_a is None or node_b is None:
+            node = node_a or node_b
+            sums[f"c_wire_{node}"] += value / 2
+            continue
+        known = WITHIN if side_a == side_b else ACROSS
+        pair = ordered(node_a, node_b, known)
+        if side_a == side_b and pair in WITHIN:
+            sums[f"c_wire_{pair[0]}_{pair[1]}"] += value / 2
+        elif side_a != side_b and pair in ACROSS:
+            name = ACROSS_NAMES.get(pair, f"{pair[0]}_{pair[1]}")
+            share = 1.0 if pair[0] == pair[1] else 0.5
+            sums[f"c_wire_{name}"] += value * share
+        else:
+            sums[f"c_wire_{node_a}"] += value / 2
+            sums[f"c_wire_{node_b}"] += value / 2
+    return sums
+
+
+# ----------------------------------------------------------------------------
+# One corner
+# ----------------------------------------------------------------------------
+def fit_m1(folder):
+    """Input-stage parameters from the m1 bench's tables in FOLDER."""
+    folder = Path(folder)
+    op = read_table(folder / "m1_op.txt", 2)
+    i_drain = op[0, 1]
+
+    scale, vectors = read_vectors(folder / "m1_y.txt", 9, complex_values=True)
+    index = int(np.argmin(np.abs(scale - F0)))
+    if abs(scale[index] - F0) > 1e-6 * F0:
+        raise MeasureError(f"{folder / 'm1_y.txt'}: no point at 2.45 GHz")
+    columns = {}
+    for number, vector in enumerate(vectors):
+        current, driven = M1_TERMINALS[number % 3], M1_TERMINALS[number // 3]
+        columns[current, driven] = vector
+    matrix = np.array([[columns[row, column][index] for column in M1_TERMINALS]
+                       for row in M1_TERMINALS])
+    r_gate, _, c_gate = series_rlc(scale, 1 / columns["g", "g"])
+
+    parameters = {"r_gate": r_gate, "c_gate_total": c_gate, "i_drain": i_drain}
+    parameters.update(m1_elements(matrix, r_gate))
+
+    gate, current = read_vectors(folder / "m1_dc.txt", 1)
+    bias = read_table(folder / "m1_op.txt", 2)[0, 0]
+    parameters["gm1"], parameters["gm3"] = transconductance(gate, current[0], bias)
+
+    y_cin, y_cn, y_feed = at_frequency(folder / "passives_y.txt", 3)
+    parameters["c_in"] = y_cin.imag / OMEGA
+    parameters["c_n"] = y_cn.imag / OMEGA
+    parameters["r_feed"] = 1 / y_feed.real
+    parameters["c_feed"] = y_feed.imag / OMEGA
+    for name in ("c_in", "c_n", "r_feed", "r_gate", "gm1"):
+        if parameters[name] <= 0:
+            raise MeasureError(f"{folder}: {name} = {parameters[name]:g} is not positive")
+    parameters["gmb"] = parameters["gmb_rf"] + parameters["gm_rf"] - parameters["gm1"]
+    return parameters
+
+
+def fit_output(folder, mode, m1):
+    """Cascode, tank and output-limit parameters of one range.
+
+    M1 holds gm1 and gm3 of the input stage. The tone steps of the output
+    bench drive the M1 gates, so the compression of M1's own cubic term is
+    taken off before the output limit is fitted.
+    """
+    folder = Path(folder)
+    op = read_table(folder / "output_op.txt", 4)
+    i_cascode, i_out = abs(op[0, 1]), abs(op[0, 3])
+    y_cc, y_oc, y_co, y_oo = at_frequency(folder / "trio_y.txt", 4)
+    if y_cc.real <= 0 or y_oc.real >= 0:
+        raise MeasureError(f"{folder / 'trio_y.txt'}: cascode does not conduct to the tank")
+    parameters = {
+        f"g_cc_{mode}": y_cc.real, f"c_cc_{mode}": y_cc.imag / OMEGA,
+        f"g_oc_{mode}": y_oc.real, f"c_oc_{mode}": y_oc.imag / OMEGA,
+        f"g_co_{mode}": y_co.real, f"c_co_{mode}": y_co.imag / OMEGA,
+        f"g_oo_{mode}": y_oo.real, f"c_oo_{mode}": y_oo.imag / OMEGA,
+        f"share_{mode}": i_out / i_cascode,
+        f"split_{mode}": abs(y_oc / y_cc),
+    }
+
+    frequency, (impedance,) = read_vectors(folder / "tank_z.txt", 1, complex_values=True)
+    parameters["r_tank"], parameters["l_tank"], parameters["c_tank"] = \
+        parallel_rlc(frequency, impedance)
+
+    amplitudes, outputs = [], []
+    for path in folder.glob("tone_*.txt"):
+        amplitudes.append(spice_number(path.stem.split("_", 1)[1], path))
+        time, (signal,) = read_vectors(path, 1)
+        outputs.append(fundamental(time, signal) / 2)
+    if len(amplitudes) < 3:
+        raise MeasureError(f"{folder}: fewer than three tone_*.txt")
+    amplitudes, outputs = np.array(amplitudes), np.array(outputs)
+    order = np.argsort(amplitudes)
+    amplitudes, outputs = amplitudes[order], outputs[order]
+
+    cubic = 1 + 0.75 * m1["gm3"] / m1["gm1"] * amplitudes ** 2
+    current = amplitudes * m1["gm1"] * parameters[f"split_{mode}"]
+    limited = outputs / (cubic / cubic[0])
+    parameters[f"i_limit_{mode}"], parameters[f"knee_{mode}"] = output_limit(current, limited)
+    parameters[f"compression_{mode}_db"] = 20 * np.log10(
+        (outputs[-1] / amplitudes[-1]) / (outputs[0] / amplitudes[0]))
+    return parameters
+
+
+def spice_number(text, path):
+    scale = {"f": 1e-15, "p": 1e-12, "n": 1e-9, "u": 1e-6, "m": 1e-3}
+    try:
+        if text and text[-1] in scale:
+            return float(text[:-1]) * scale[text[-1]]
+        return float(text)
+    except ValueError:
+        raise MeasureError(f"{path}: no amplitude in the name") from None

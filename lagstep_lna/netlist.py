@@ -1,0 +1,112 @@
+# ============================================================================
+# netlist.py  devices and wiring capacitors of the core netlist
+# ============================================================================
+import re
+from dataclasses import dataclass
+
+from .spice import SimulationError
+
+VALUE = re.compile(r"^([-+]?[\d.]+(?:e[-+]?\d+)?)\s*([a-z]*)$", re.IGNORECASE)
+PREFIXES = {"": 1.0, "f": 1e-15, "p": 1e-12, "n": 1e-9, "u": 1e-6, "m": 1e-3,
+            "k": 1e3, "meg": 1e6, "g": 1e9}
+
+
+def number(text):
+    """A SPICE number such as 2.5f, 1.6n or 1e-15."""
+    match = VALUE.match(text.strip())
+    if not match:
+        raise SimulationError(f"not a number: {text}")
+    mantissa, suffix = match.groups()
+    suffix = suffix.lower()
+    for prefix in ("meg", "f", "p", "n", "u", "m", "k", "g", ""):
+        if suffix.startswith(prefix):
+            return float(mantissa) * PREFIXES[prefix]
+    raise SimulationError(f"not a number: {text}")
+
+
+@dataclass
+class Instance:
+    name: str
+    nodes: list
+    model: str
+    parameters: dict
+    line: str
+
+
+def subcircuit(text, name):
+    """Body lines of subcircuit NAME, continuation lines joined."""
+    match = re.search(rf"^\.subckt\s+{name}\s+(.*?)$(.*?)^\.ends\b", text,
+                      re.IGNORECASE | re.MULTILINE | re.DOTALL)
+    if not match:
+        raise SimulationError(f"no subcircuit {name} in the netlist")
+    ports = match.group(1).split()
+    lines = []
+    for line in match.group(2).splitlines():
+        if line.startswith("+") and lines:
+            lines[-1] += " " + line[1:].strip()
+        elif line.strip() and not line.lstrip().startswith("*"):
+            lines.append(line.strip())
+    return ports, lines
+
+
+def instances(lines):
+    """Subcircuit instances (X) and plain capacitors (C) of a body."""
+    found = []
+    for line in lines:
+        fields = line.split()
+        head = fields[0].lower()
+        if head.startswith("x"):
+            plain = [field for field in fields[1:] if "=" not in field]
+            parameters = {}
+            for field in fields[1:]:
+                if "=" in field:
+                    key, value = field.split("=", 1)
+                    parameters[key.lower()] = value
+            found.append(Instance(fields[0], [node.lower() for node in plain[:-1]],
+                                  plain[-1].lower(), parameters, line))
+        elif head.startswith("c") and len(fields) >= 4:
+            found.append(Instance(fields[0], [fields[1].lower(), fields[2].lower()],
+                                  "capacitor", {"c": fields[3]}, line))
+    return found
+
+
+# ----------------------------------------------------------------------------
+# Devices of the core, found by their nets
+# ----------------------------------------------------------------------------
+def find(devices, model, nodes):
+    """Every instance of MODEL whose first terminals are NODES."""
+    chosen = [device for device in devices
+              if device.model == model and device.nodes[:len(nodes)] == nodes]
+    if not chosen:
+        raise SimulationError(f"no {model} on {' '.join(nodes)} in lna_core")
+    return chosen
+
+
+def renamed(device, nodes, name=None):
+    """The instance line of DEVICE on other nodes."""
+    parameters = " ".join(f"{key}={value}" for key, value in device.parameters.items()
+                          if key != "m")
+    return f"{name or device.name} {' '.join(nodes)} {device.model} {parameters}"
+
+
+def wiring(devices):
+    """Wiring capacitors as {(net, net): farad}, both orders summed into one."""
+    capacitors = {}
+    for device in devices:
+        if device.model == "capacitor":
+            value = number(device.parameters["c"])
+        elif device.model == "cparasitic":
+            value = number(device.parameters.get("c", "0"))
+        else:
+            continue
+        pair = tuple(sorted(device.nodes[:2]))
+        capacitors[pair] = capacitors.get(pair, 0.0) + value
+    return capacitors
+
+
+def inductor(top_lines, nodes):
+    """l and q of the ind_q instance of the top cell on NODES."""
+    for device in instances(top_lines):
+        if device.model == "ind_q" and device.nodes[:2] == nodes:
+            return number(device.parameters["l"]), number(device.parameters.get("q", "10"))
+    raise SimulationError(f"no ind_q on {' '.join(nodes)} in the top cell")
