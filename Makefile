@@ -16,7 +16,7 @@ endif
 
 export PDK PDK_ROOT
 
-.PHONY: netlist venv typ corners check clean FORCE
+.PHONY: netlist venv typ corners check clean model FORCE
 
 # ----------------------------------------------------------------------------
 # Python environment
@@ -193,3 +193,14 @@ png: doc/lna_core_layout.png
 
 doc/lna_core_layout.png: $(GDS)/lna_core.gds layout/lna_core_png.py
 	$(KLAYOUT) -r layout/lna_core_png.py
+
+# ----------------------------------------------------------------------------
+# Behavioural model
+# ----------------------------------------------------------------------------
+# Block runs, fit, OpenVAF and the gain of model and transistors at typ,
+# with lna_core extracted. The command writes the comparison beside its runs.
+MODEL_RUN  := build/signoff/lna.sim.model/spec/model/typ
+
+model: netlist venv extracted
+	signoff sim $(CONFIG) model --corner typ
+	@cat $(MODEL_RUN)/comparison.txt

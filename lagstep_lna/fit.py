@@ -129,15 +129,20 @@ def m1_elements(matrix, r_gate):
 # Output limit
 # ----------------------------------------------------------------------------
 def fundamental(time, signal, frequency=F0, periods=5):
-    """Amplitude at FREQUENCY over the last PERIODS periods of a uniform record."""
+    """Amplitude at FREQUENCY over the last PERIODS periods of a record.
+
+    A least-squares fit of a sine, a cosine and an offset, so the window
+    need not hold a whole number of samples per period.
+    """
     time = np.asarray(time, float)
     signal = np.asarray(signal, float)
     window = time >= time[-1] - periods / frequency * (1 - 1e-6)
     if np.count_nonzero(window) < 20 * periods:
         raise MeasureError("record too short for its fundamental")
-    span = time[window]
-    phase = np.exp(-2j * np.pi * frequency * span)
-    return 2 * abs(np.mean(signal[window] * phase))
+    phase = 2 * np.pi * frequency * time[window]
+    basis = np.column_stack([np.cos(phase), np.sin(phase), np.ones_like(phase)])
+    (cosine, sine, _), *_ = np.linalg.lstsq(basis, signal[window], rcond=None)
+    return float(np.hypot(cosine, sine))
 
 
 def limiter(x, order):
@@ -168,7 +173,9 @@ def output_limit(current, output):
     CURRENT is the linear signal current into the tank at each step and
     OUTPUT the output fundamental. The smallest step sets the linear gain.
     Every order is tried, each with its best limit, and the closest in dB
-    over all steps is kept.
+    over all steps is kept. Where the largest step compresses by less than
+    0.01 dB, no limit is seen, and 30 times the largest current is returned
+    with order 1, so a bias far off still gives a model to compare.
     """
     current = np.asarray(current, float)
     output = np.asarray(output, float)
@@ -178,7 +185,7 @@ def output_limit(current, output):
         raise MeasureError("output limit needs three or more positive steps")
     compression = output / current / (output[0] / current[0])
     if compression[-1] > 10 ** (-0.01 / 20):
-        raise MeasureError("output does not compress over the steps")
+        return current[-1] * 30, 1
     measured = 20 * np.log10(compression)
 
     best = None

@@ -282,7 +282,20 @@ def main():
     ]
     for name, value, unit in figures:
         print(f"{name} = {value:.4f} {unit}")
+    (folder / "comparison.txt").write_text(comparison(model, transistors, surroundings.corner))
     return 0
+
+
+def comparison(model, transistors, corner):
+    """Model against transistors as a small text table."""
+    rows = [("high range", model["high"], transistors["high"]),
+            ("low range", model["low"], transistors["low"]),
+            ("step", model["high"] - model["low"], transistors["high"] - transistors["low"])]
+    lines = [f"Gain at 2.45 GHz, corner {corner or 'unnamed'}, lna_core as in the netlist under test",
+             f"{'':<12}{'model':>10}{'transistors':>14}{'difference':>12}"]
+    for name, value, reference in rows:
+        lines.append(f"{name:<12}{value:>8.3f} dB{reference:>11.3f} dB{value - reference:>+9.3f} dB")
+    return "\n".join(lines) + "\n"
 
 
 if __name__ == "__main__":
