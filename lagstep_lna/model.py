@@ -250,7 +250,7 @@ def gain(includes, folder, osdi=()):
     run(deck("gain.sp"), folder, osdi=osdi)
     result = {}
     for mode in fit.RANGES:
-        _, (value,) = read_vectors(folder / f"gain_{mode}.txt", 1, complex_values=True)
+        _, (value, _) = read_vectors(folder / f"gain_{mode}.txt", 2, complex_values=True)
         result[mode] = 20 * np.log10(abs(value[0]))
     return result
 

@@ -162,13 +162,11 @@ module lna_model(inp, inn, outp, outn, gsel, iref, vdd, vss);
     I(gp, gip) <+ V(gp, gip)/r_gate;
     I(gn, gin) <+ V(gn, gin)/r_gate;
 
-    // M1, gate row
-    I(gip, sp)  <+ c_gs*ddt(V(gip, sp));
-    I(gin, sn)  <+ c_gs*ddt(V(gin, sn));
-    I(gip, dp)  <+ c_gd*ddt(V(gip, dp));
-    I(gin, dn)  <+ c_gd*ddt(V(gin, dn));
-    I(gip, vss) <+ c_gb*ddt(V(gip, vss));
-    I(gin, vss) <+ c_gb*ddt(V(gin, vss));
+    // M1, gate row. Each row of the matrix is the charge current into one
+    // terminal alone, so Cgs and Cgd are not also branches to the source and
+    // drain, whose own rows already hold them.
+    I(gip, vss) <+ ddt((c_gs + c_gd + c_gb)*V(gip, vss) - c_gd*V(dp, vss) - c_gs*V(sp, vss));
+    I(gin, vss) <+ ddt((c_gs + c_gd + c_gb)*V(gin, vss) - c_gd*V(dn, vss) - c_gs*V(sn, vss));
 
     // M1, drain current with the degeneration through the source node
     vgs_p = V(gip, sp);

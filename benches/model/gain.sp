@@ -20,7 +20,8 @@ foreach range high low
   set later = 1
   ac lin 1 2.45G 2.45G
   let gain = v(outp, outn) / v(emfp)
-  wrdata gain_{$range}.txt gain
+  let zin = v(inp, inn) / i(vpinp) / 2
+  wrdata gain_{$range}.txt gain zin
 end
 .endc
 .end
