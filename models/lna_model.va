@@ -20,112 +20,116 @@ module lna_model(inp, inn, outp, outn, gsel, iref, vdd, vss);
   branch (outn, vdd) tank_n;
 
   // --------------------------------------------------------------------------
-  // Input as drawn (lone cap_cmim and rppd runs of the model m1 bench)
+  // Input as drawn
   // --------------------------------------------------------------------------
-  parameter real c_in   = 2.4e-12;  // Cin, 40 x 40 um cap_cmim
-  parameter real r_feed = 25e3;     // gate feed rppd, real part of its admittance
-  parameter real c_feed = 2e-15;    // gate feed to substrate, imaginary part
-  parameter real c_n    = 10e-15;   // Cn, gate to the opposite drain
+  parameter real c_in   = 2.41e-12;  // m1 bench: Cin alone, Im Y at 2.45 GHz
+  parameter real r_feed = 25.5e3;    // m1 bench: gate feed alone, 1/Re Y
+  parameter real c_feed = 2.4e-15;   // m1 bench: gate feed alone, Im Y
+  parameter real c_n    = 9.8e-15;   // m1 bench: Cn alone, Im Y
 
   // --------------------------------------------------------------------------
-  // M1 at its bias (m1 bench: Y-parameters at 2.45 GHz, DC transfer curve)
+  // M1 at the bias of the joined circuit
   // --------------------------------------------------------------------------
   // The gate row is written as Cgs, Cgd and Cgb, the drain and source rows as
-  // the device's capacitance matrix against the bulk, after the series gate
-  // resistance is taken off the Y-parameters.
-  parameter real r_gate = 40;       // series gate resistance, real part of 1/Ygg
-  parameter real c_gs   = 120e-15;
-  parameter real c_gd   = 75e-15;
-  parameter real c_gb   = 3e-15;
-  parameter real c_dg   = -71e-15;
-  parameter real c_dd   = 150e-15;
-  parameter real c_ds   = 80e-15;
-  parameter real c_sg   = -127e-15;
-  parameter real c_sd   = -49e-15;
-  parameter real c_ss   = 74e-15;
-  parameter real gm1    = 36e-3;    // DC sweep, linear term
-  parameter real gm3    = 0.07;     // DC sweep, cubic term, A/V^3
-  parameter real gds    = 3e-3;     // real part of Ydd
-  parameter real gmb    = 3e-3;     // real part of Yds less gm1 and gds
-  parameter real i_drain = 3.6e-3;  // M1 quiescent current
+  // the device's capacitance matrix against the bulk, all after the series
+  // gate resistance is taken off the Y-parameters.
+  parameter real r_gate  = 41.5;      // m1 bench: series RLC fit of 1/Ygg, 2.2 to 2.7 GHz
+  parameter real c_gs    = 124e-15;   // m1 bench: Y-matrix at 2.45 GHz
+  parameter real c_gd    = 75e-15;    // m1 bench: Y-matrix at 2.45 GHz
+  parameter real c_gb    = 3.1e-15;   // m1 bench: Y-matrix at 2.45 GHz
+  parameter real c_dg    = -71e-15;   // m1 bench: Y-matrix at 2.45 GHz
+  parameter real c_dd    = 149e-15;   // m1 bench: Y-matrix at 2.45 GHz
+  parameter real c_ds    = 82e-15;    // m1 bench: Y-matrix at 2.45 GHz
+  parameter real c_sg    = -127e-15;  // m1 bench: Y-matrix at 2.45 GHz
+  parameter real c_sd    = -49e-15;   // m1 bench: Y-matrix at 2.45 GHz
+  parameter real c_ss    = 74e-15;    // m1 bench: Y-matrix at 2.45 GHz
+  parameter real gm1     = 36.7e-3;   // m1 bench: DC sweep, linear term
+  parameter real gm3     = 0.068;     // m1 bench: DC sweep, cubic term (A/V^3)
+  parameter real gds     = 3.1e-3;    // m1 bench: Re Ydd
+  parameter real gmb     = 3.1e-3;    // m1 bench: -Re Yds less gm and gds
+  parameter real i_drain = 3.64e-3;   // m1 bench: operating point
 
   // --------------------------------------------------------------------------
-  // Inductors as drawn (ind_q lines of the top cell)
+  // Inductors as drawn
   // --------------------------------------------------------------------------
-  parameter real l_s    = 1.6e-9;   // Ls
-  parameter real q_s    = 10;
-  parameter real l_is   = 0.4e-9;   // Lis
-  parameter real q_is   = 10;
+  parameter real l_s  = 1.6e-9;       // top cell: Ls
+  parameter real q_s  = 10;           // top cell: Ls
+  parameter real l_is = 0.4e-9;       // top cell: Lis
+  parameter real q_is = 10;           // top cell: Lis
 
   // --------------------------------------------------------------------------
-  // Cascode trio, one set per range (output bench: Y-parameters at 2.45 GHz)
+  // Cascode trio in each range
   // --------------------------------------------------------------------------
-  parameter real g_cc_high = 0.15;  // cascode node input admittance
-  parameter real c_cc_high = 300e-15;
-  parameter real g_oc_high = -0.15; // current into the output per volt at the node
-  parameter real c_oc_high = 0;
-  parameter real g_co_high = 0;     // current into the node per volt at the output
-  parameter real c_co_high = 0;
-  parameter real g_oo_high = 0;     // output admittance of the trio
-  parameter real c_oo_high = 0;
-  parameter real g_cc_low  = 0.15;
-  parameter real c_cc_low  = 300e-15;
-  parameter real g_oc_low  = -0.04;
-  parameter real c_oc_low  = 0;
-  parameter real g_co_low  = 0;
-  parameter real c_co_low  = 0;
-  parameter real g_oo_low  = 0;
-  parameter real c_oo_low  = 0;
-  parameter real share_high = 1;    // DC share of the M1 current in the tank
-  parameter real share_low  = 0.25;
+  // Y-parameters of the trio between the cascode node (c) and the output
+  // (o), the other terminals held at their bias. The current split a of the
+  // range is g_oc/g_cc, 0.99 in the high range and 0.25 in the low range.
+  parameter real g_cc_high = 38.7e-3;   // output bench, high: Re Ycc
+  parameter real c_cc_high = 355e-15;   // output bench, high: Im Ycc
+  parameter real g_oc_high = -38.7e-3;  // output bench, high: Re Yoc
+  parameter real c_oc_high = 98e-15;    // output bench, high: Im Yoc
+  parameter real g_co_high = -1.42e-3;  // output bench, high: Re Yco
+  parameter real c_co_high = -0.4e-15;  // output bench, high: Im Yco
+  parameter real g_oo_high = 1.42e-3;   // output bench, high: Re Yoo
+  parameter real c_oo_high = 111e-15;   // output bench, high: Im Yoo
+  parameter real share_high = 1;        // output bench, high: DC tank current over cascode current
+  parameter real g_cc_low  = 38.7e-3;   // output bench, low: Re Ycc
+  parameter real c_cc_low  = 355e-15;   // output bench, low: Im Ycc
+  parameter real g_oc_low  = -9.66e-3;  // output bench, low: Re Yoc
+  parameter real c_oc_low  = 24e-15;    // output bench, low: Im Yoc
+  parameter real g_co_low  = -0.35e-3;  // output bench, low: Re Yco
+  parameter real c_co_low  = -0.1e-15;  // output bench, low: Im Yco
+  parameter real g_oo_low  = 0.35e-3;   // output bench, low: Re Yoo
+  parameter real c_oo_low  = 100e-15;   // output bench, low: Im Yoo
+  parameter real share_low  = 0.25;     // output bench, low: DC tank current over cascode current
 
   // --------------------------------------------------------------------------
-  // Output limit (output bench: trio and tank driven with stepped amplitude)
+  // Output limit in each range
   // --------------------------------------------------------------------------
   // The tank current is x/(1 + (x/i_limit)^(2 knee))^(1/(2 knee)) of its
   // linear value x, so a larger knee gives a sharper clip.
-  parameter real i_limit_high = 4e-3;
-  parameter real i_limit_low  = 4e-3;
-  parameter real knee_high    = 2;
-  parameter real knee_low     = 1;
+  parameter real i_limit_high = 3.75e-3;  // output bench, high: stepped gate tone
+  parameter real knee_high    = 2;        // output bench, high: stepped gate tone
+  parameter real i_limit_low  = 4.05e-3;  // output bench, low: stepped gate tone
+  parameter real knee_low     = 1;        // output bench, low: stepped gate tone
 
   // --------------------------------------------------------------------------
-  // Tank per side, Ld, Ct and Rp in parallel (output bench: tank impedance)
+  // Tank per side, Ld, Ct and Rp in parallel
   // --------------------------------------------------------------------------
-  parameter real l_tank = 3e-9;
-  parameter real c_tank = 1.2e-12;
-  parameter real r_tank = 500;
+  parameter real l_tank = 3.06e-9;    // output bench: parallel RLC fit of Ld and Ct alone
+  parameter real c_tank = 1.05e-12;   // output bench: parallel RLC fit of Ld and Ct alone
+  parameter real r_tank = 458;        // output bench: parallel RLC fit of Ld and Ct alone
 
   // --------------------------------------------------------------------------
-  // Wiring capacitance of the drawn core (extracted netlist under test)
+  // Wiring capacitance of the core netlist under test
   // --------------------------------------------------------------------------
-  parameter real c_wire_in            = 0;  // to ground: supplies and bias nets
-  parameter real c_wire_gate          = 0;
-  parameter real c_wire_source        = 0;
-  parameter real c_wire_drain         = 0;
-  parameter real c_wire_cascode       = 0;
-  parameter real c_wire_out           = 0;
-  parameter real c_wire_in_gate       = 0;  // within one half
-  parameter real c_wire_gate_source   = 0;
-  parameter real c_wire_gate_drain    = 0;
-  parameter real c_wire_drain_source  = 0;
-  parameter real c_wire_cascode_out   = 0;
-  parameter real c_wire_gate_gate     = 0;  // between the halves
-  parameter real c_wire_source_source = 0;
-  parameter real c_wire_drain_drain   = 0;
-  parameter real c_wire_cascode_cascode = 0;
-  parameter real c_wire_out_out       = 0;
-  parameter real c_wire_gate_drain_cross   = 0;
-  parameter real c_wire_gate_source_cross  = 0;
-  parameter real c_wire_drain_source_cross = 0;
+  // A pair of nets without an element here is split to ground at both ends.
+  parameter real c_wire_in              = 0;  // core netlist: in to ground
+  parameter real c_wire_gate            = 0;  // core netlist: gate to ground
+  parameter real c_wire_source          = 0;  // core netlist: source to ground
+  parameter real c_wire_drain           = 0;  // core netlist: drain to ground
+  parameter real c_wire_cascode         = 0;  // core netlist: cascode node to ground
+  parameter real c_wire_out             = 0;  // core netlist: out to ground
+  parameter real c_wire_in_gate         = 0;  // core netlist: within a half
+  parameter real c_wire_gate_source     = 0;  // core netlist: within a half
+  parameter real c_wire_gate_drain      = 0;  // core netlist: within a half
+  parameter real c_wire_drain_source    = 0;  // core netlist: within a half
+  parameter real c_wire_cascode_out     = 0;  // core netlist: within a half
+  parameter real c_wire_gate_gate       = 0;  // core netlist: between the halves
+  parameter real c_wire_source_source   = 0;  // core netlist: between the halves
+  parameter real c_wire_drain_drain     = 0;  // core netlist: between the halves
+  parameter real c_wire_cascode_cascode = 0;  // core netlist: between the halves
+  parameter real c_wire_out_out         = 0;  // core netlist: between the halves
+  parameter real c_wire_gate_drain_cross   = 0;  // core netlist: gate to the other drain
+  parameter real c_wire_gate_source_cross  = 0;  // core netlist: gate to the other source
+  parameter real c_wire_drain_source_cross = 0;  // core netlist: drain to the other source
 
   // --------------------------------------------------------------------------
-  // Supply, reference and range (joined circuit's operating point)
+  // Supply, reference and range
   // --------------------------------------------------------------------------
-  parameter real i_supply_high = 7.5e-3;  // vdd current in each range
-  parameter real i_supply_low  = 7.5e-3;
-  parameter real r_iref     = 6e3;        // iref voltage over the reference current
-  parameter real gsel_width = 0.05;       // tanh width of the range switch
+  parameter real i_supply_high = 7.47e-3;  // joined bench, high: vdd current at the operating point
+  parameter real i_supply_low  = 7.47e-3;  // joined bench, low: vdd current at the operating point
+  parameter real r_iref     = 6.14e3;      // joined bench: iref voltage over 100 uA
+  parameter real gsel_width = 0.05;        // fixed: tanh width of the range switch (V)
 
   real frequency, high, g_cc, c_cc, g_oc, c_oc, g_co, c_co, g_oo, c_oo;
   real share, i_limit, knee, r_source, r_interstage, c_end_s, c_end_is;

@@ -23,7 +23,6 @@ foreach range high low
   set later = 1
   op
   let idd = -i(vsup)
-  let ild = -i(vsup)
   wrdata op_{$range}.txt v(xdut.xcore.gp) v(xdut.xcore.gn) v(xdut.srcp) v(xdut.srcn) v(xdut.drp) v(xdut.drn) v(xdut.casp) v(xdut.casn) v(outp) v(outn) v(xdut.vcas) v(xdut.steer) v(xdut.steer_b) v(vdd) v(iref) idd
 end
 .endc
