@@ -9,6 +9,11 @@ lna model gain bench: high and low range gain at 2.45 GHz
 
 Vemf emfp 0 dc 0 ac 1
 
+* The operating point starts with gmin stepping. A plain Newton start can
+* find the board's reference diode with no conductance at all, and ngspice
+* then warns of a singular matrix, which the runner takes as a failure.
+.options noopiter
+
 .control
 set num_threads=1
 set later = 0

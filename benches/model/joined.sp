@@ -9,6 +9,11 @@ lna model joined bench: operating point of the whole circuit in both ranges
 
 Vemf emfp 0 dc 0
 
+* The operating point starts with gmin stepping. A plain Newton start can
+* find the board's reference diode with no conductance at all, and ngspice
+* then warns of a singular matrix, which the runner takes as a failure.
+.options noopiter
+
 * ----------------------------------------------------------------------------
 * Analyses
 * ----------------------------------------------------------------------------
