@@ -89,3 +89,18 @@ def test_comparison_table_signs():
     text = model.comparison({"high": 26.0, "low": 13.5}, {"high": 26.5, "low": 14.4}, "typ")
     rows = {line[:12].strip(): line.split()[-2] for line in text.splitlines()[2:]}
     assert rows == {"high range": "-0.500", "low range": "-0.900", "step": "+0.400"}
+
+
+def test_compile_failure_is_an_error(tmp_path, monkeypatch):
+    broken = tmp_path / "broken.va"
+    broken.write_text("module broken(a); electrical a; analog begin V(a) <+ ; end endmodule\n")
+    monkeypatch.setattr(model, "VERILOG_A", broken)
+    with pytest.raises(spice.SimulationError, match="openvaf failed"):
+        model.compile_model(tmp_path)
+
+
+def test_command_outside_signoff_exits_non_zero(monkeypatch, capsys):
+    for key in ("SIGNOFF_HEADER", "SIGNOFF_NETLIST", "SIGNOFF_DIR"):
+        monkeypatch.delenv(key, raising=False)
+    assert model.main() == 1
+    assert "SIGNOFF_HEADER" in capsys.readouterr().err
