@@ -108,7 +108,8 @@ side and compresses by 0.80 dB at 0.91 V, with a limit of 3.75 mA and knee
 order 2. The low range compresses by 0.04 dB at a 100 mV gate tone, where
 the tank swing is only 0.24 V. Its fitted limit of 4.05 mA with knee order
 1 mostly stands for M1's compression beyond its cubic term, because the
-same tank swing needs four times the M1 current in the low range.
+same tank swing needs four times the M1 current in the low range. Referred
+to the M1 gate, the low-range limit lies 12.7 dB above the high-range one.
 
 5. Limits of the model
 ----------------------

@@ -84,8 +84,7 @@ def find(devices, model, nodes):
 
 def renamed(device, nodes, name=None):
     """The instance line of DEVICE on other nodes."""
-    parameters = " ".join(f"{key}={value}" for key, value in device.parameters.items()
-                          if key != "m")
+    parameters = " ".join(f"{key}={value}" for key, value in device.parameters.items())
     return f"{name or device.name} {' '.join(nodes)} {device.model} {parameters}"
 
 
