@@ -103,13 +103,39 @@ against 25.36 dB. Neither takes the high-range gain below 15 dB.
 4. Output limit
 ---------------
 
-At typ the high range keeps its gain within 0.06 dB up to 0.49 V peak per
-side and compresses by 0.80 dB at 0.91 V, with a limit of 3.75 mA and knee
-order 2. The low range compresses by 0.04 dB at a 100 mV gate tone, where
-the tank swing is only 0.24 V. Its fitted limit of 4.05 mA with knee order
-1 mostly stands for M1's compression beyond its cubic term, because the
-same tank swing needs four times the M1 current in the low range. Referred
-to the M1 gate, the low-range limit lies 12.7 dB above the high-range one.
+The output bench drives both M1 gates with a 2.45 GHz tone from 2 to
+220 mV, each M1 returning through its own Ls, into Lis, the trio, the tank
+and the mixer load. The linear tank current of each step is g_oc times the
+cascode node's fundamental at the smallest step, scaled by the gate
+amplitude, and the limit and knee order are fitted to the compression of
+the output against it. In the low range the tank swing stays small, so
+that range's limit mostly stands for M1's own compression. The fitted
+values are listed below (``signoff sim signoff/lna.toml model --corner
+CORNER --samples 0``).
+
+==========  ==============  ============  ==============  ===========
+Corner      Limit, high     Knee, high    Limit, low      Knee, low
+==========  ==============  ============  ==============  ===========
+typ         5.21 mA         2             2.81 mA         1
+slow_hot    4.26 mA         2             2.37 mA         1
+slow_cold   4.70 mA         2             2.52 mA         1
+fast_cold   6.97 mA         2             3.04 mA         1
+==========  ==============  ============  ==============  ===========
+
+The limit was checked once at typ by hand against the joined transistor
+circuit, with a tone from 1 us (after the bias has settled) and the gain
+read over 2.0 to 12 ns after its start, the same deck run on the model and
+on the transistors. The table gives the gain change from the -40 dBm gain.
+This check is not a bench and is not repeated by signoff.
+
+==========  ============  ============  ============  ============
+Tone        High, model   High, trans.  Low, model    Low, trans.
+==========  ============  ============  ============  ============
+-20 dBm     +0.02 dB      +0.06 dB
+-15 dBm     -0.39 dB      -0.40 dB
+-10 dBm     -2.30 dB      -2.37 dB      -0.54 dB      -0.52 dB
+-5 dBm                                  -1.60 dB      -2.02 dB
+==========  ============  ============  ============  ============
 
 5. Limits of the model
 ----------------------

@@ -300,13 +300,8 @@ def fit_m1(folder):
     return parameters
 
 
-def fit_output(folder, mode, m1):
-    """Cascode, tank and output-limit parameters of one range.
-
-    M1 holds gm1 and gm3 of the input stage. The tone steps of the output
-    bench drive the M1 gates, so the compression of M1's own cubic term is
-    taken off before the output limit is fitted.
-    """
+def fit_output(folder, mode):
+    """Cascode, tank and output-limit parameters of one range."""
     folder = Path(folder)
     op = read_table(folder / "output_op.txt", 4)
     i_cascode, i_out = abs(op[0, 1]), abs(op[0, 3])
@@ -326,21 +321,24 @@ def fit_output(folder, mode, m1):
     parameters["r_tank"], parameters["l_tank"], parameters["c_tank"] = \
         parallel_rlc(frequency, impedance)
 
-    amplitudes, outputs = [], []
+    # The linear tank current of each step is g_oc times the cascode node's
+    # fundamental at the smallest step, scaled by the gate amplitude. The
+    # node itself swings wider once the cascodes lose headroom, so its
+    # fundamental at a large step would overstate the current.
+    amplitudes, smallest, outputs = [], [], []
     for path in folder.glob("tone_*.txt"):
         amplitudes.append(spice_number(path.stem.split("_", 1)[1], path))
-        time, (signal,) = read_vectors(path, 1)
+        time, (signal, cascode) = read_vectors(path, 2)
         outputs.append(fundamental(time, signal) / 2)
+        smallest.append(abs(y_oc.real) * fundamental(time, cascode) / 2)
     if len(amplitudes) < 3:
         raise MeasureError(f"{folder}: fewer than three tone_*.txt")
-    amplitudes, outputs = np.array(amplitudes), np.array(outputs)
     order = np.argsort(amplitudes)
-    amplitudes, outputs = amplitudes[order], outputs[order]
+    amplitudes = np.array(amplitudes)[order]
+    outputs = np.array(outputs)[order]
+    currents = smallest[order[0]] * amplitudes / amplitudes[0]
 
-    cubic = 1 + 0.75 * m1["gm3"] / m1["gm1"] * amplitudes ** 2
-    current = amplitudes * m1["gm1"] * parameters[f"split_{mode}"]
-    limited = outputs / (cubic / cubic[0])
-    parameters[f"i_limit_{mode}"], parameters[f"knee_{mode}"] = output_limit(current, limited)
+    parameters[f"i_limit_{mode}"], parameters[f"knee_{mode}"] = output_limit(currents, outputs)
     parameters[f"compression_{mode}_db"] = 20 * np.log10(
         (outputs[-1] / amplitudes[-1]) / (outputs[0] / amplitudes[0]))
     return parameters

@@ -79,8 +79,10 @@ class Core:
         m1 = netlist.find(self.devices, "sg13_lv_nmos", ["drp", "gp", "srcp"])
         interstage = [device for device in netlist.instances(self.top)
                       if device.model == "ind_q" and device.nodes[:2] == ["drp", "casp"]]
-        if not interstage:
-            raise SimulationError("no ind_q from drp to casp in the top cell")
+        degeneration = [device for device in netlist.instances(self.top)
+                        if device.model == "ind_q" and device.nodes[:2] == ["srcp", "vss"]]
+        if not interstage or not degeneration:
+            raise SimulationError("no ind_q from drp to casp or from srcp to vss in the top cell")
         tank_lines = [netlist.renamed(device, ["t", "0"]) for device in tank_cap]
         tank_lines.append(netlist.renamed(tank_inductor[0], ["vdd", "t", "0"]))
         return "\n".join([
@@ -91,6 +93,9 @@ class Core:
             ".subckt interstage d c",
             netlist.renamed(interstage[0], ["d", "c", "0"]),
             ".ends interstage",
+            ".subckt degeneration s",
+            netlist.renamed(degeneration[0], ["s", "0", "0"]),
+            ".ends degeneration",
         ]) + "\n"
 
     def inductors(self):
@@ -144,7 +149,7 @@ def run_output(core, bias, folder):
     values = {"v_supply": bias["supply"], "v_cascode_gate": bias["cascode_gate"],
               "v_steer": bias["steer"], "v_steer_b": bias["steer_b"],
               "v_cascode": bias["cascode_p"], "v_out": bias["out_p"],
-              "v_gate": bias["gate_p"], "v_source": bias["source_p"]}
+              "v_gate": bias["gate_p"]}
     (folder / "bias.spice").write_text(parameter_file(values))
     run(deck("output.sp"), folder)
 
@@ -221,7 +226,7 @@ def prepare(surroundings, folder, alongside=None):
         for job in jobs:
             job.result()
     for mode in fit.RANGES:
-        output = fit.fit_output(folder / f"output_{mode}", mode, parameters)
+        output = fit.fit_output(folder / f"output_{mode}", mode)
         if mode == "low":
             output = {name: value for name, value in output.items()
                       if not name.endswith("_tank")}

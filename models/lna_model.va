@@ -87,9 +87,9 @@ module lna_model(inp, inn, outp, outn, gsel, iref, vdd, vss);
   // --------------------------------------------------------------------------
   // The tank current is x/(1 + (x/i_limit)^(2 knee))^(1/(2 knee)) of its
   // linear value x, so a larger knee gives a sharper clip.
-  parameter real i_limit_high = 3.75e-3;  // output bench, high: stepped gate tone
+  parameter real i_limit_high = 5.2e-3;   // output bench, high: stepped gate tone
   parameter real knee_high    = 2;        // output bench, high: stepped gate tone
-  parameter real i_limit_low  = 4.05e-3;  // output bench, low: stepped gate tone
+  parameter real i_limit_low  = 2.8e-3;   // output bench, low: stepped gate tone
   parameter real knee_low     = 1;        // output bench, low: stepped gate tone
 
   // --------------------------------------------------------------------------
@@ -210,12 +210,13 @@ module lna_model(inp, inn, outp, outn, gsel, iref, vdd, vss);
     it_n = g_oc*V(cn, vss);
     it_p = it_p/pow(1 + pow((it_p/i_limit)*(it_p/i_limit), knee), 0.5/knee);
     it_n = it_n/pow(1 + pow((it_n/i_limit)*(it_n/i_limit), knee), 0.5/knee);
-    I(cp, vss)   <+ g_cc*V(cp, vss) + c_cc*ddt(V(cp, vss)) + g_co*vo_p + c_co*ddt(vo_p);
-    I(cn, vss)   <+ g_cc*V(cn, vss) + c_cc*ddt(V(cn, vss)) + g_co*vo_n + c_co*ddt(vo_n);
-    I(outp, vss) <+ it_p + c_oc*ddt(V(cp, vss))
-                    + g_oo*vo_p + c_oo*ddt(vo_p) + share*i_drain;
-    I(outn, vss) <+ it_n + c_oc*ddt(V(cn, vss))
-                    + g_oo*vo_n + c_oo*ddt(vo_n) + share*i_drain;
+    // The range-blended capacitances sit inside ddt as charges, because a
+    // voltage-dependent factor outside ddt makes OpenVAF add implicit
+    // equations, on which the transient stalled with too small a timestep.
+    I(cp, vss)   <+ g_cc*V(cp, vss) + ddt(c_cc*V(cp, vss)) + g_co*vo_p + ddt(c_co*vo_p);
+    I(cn, vss)   <+ g_cc*V(cn, vss) + ddt(c_cc*V(cn, vss)) + g_co*vo_n + ddt(c_co*vo_n);
+    I(outp, vss) <+ it_p + ddt(c_oc*V(cp, vss)) + g_oo*vo_p + ddt(c_oo*vo_p) + share*i_drain;
+    I(outn, vss) <+ it_n + ddt(c_oc*V(cn, vss)) + g_oo*vo_n + ddt(c_oo*vo_n) + share*i_drain;
 
     // Tank
     V(tank_p) <+ l_tank*ddt(I(tank_p));

@@ -40,15 +40,17 @@ X3     t vdd tank
 * Output limit: both halves from the M1 gate, through Lis, the trios and the
 * tanks to the mixer load, with a gate tone of amplitude drive
 * ----------------------------------------------------------------------------
-* Each M1 source is held at its bias, so Ls plays no part here. The cascode
-* node is driven by M1 and not by a current source, because only M1 can
-* give up current when the cascodes run out of headroom.
+* Each M1 source returns through its own Ls, so M1 keeps the output
+* resistance it has in the circuit. The cascode node is driven by M1 and not
+* by a current source, because only M1 can give up current when the
+* cascodes run out of headroom.
 .param drive = 2m
 Vgp  gp  0 dc {v_gate} sin({v_gate}  {drive} 2.45G)
 Vgn  gn  0 dc {v_gate} sin({v_gate} {-drive} 2.45G)
-Vsrc src 0 dc {v_source}
-X4   dp gp src 0 m1
-X5   dn gn src 0 m1
+X4   dp gp sp 0 m1
+X5   dn gn sn 0 m1
+X13  sp degeneration
+X14  sn degeneration
 X6   dp cp interstage
 X7   dn cn interstage
 X8   op cp vcas steer steer_b vdd trio
@@ -81,13 +83,14 @@ let z_tank = v(t)
 wrdata tank_z.txt z_tank
 
 * The tank settles in about 5 ns, and the last 5 periods are read.
-foreach step 2m 10m 20m 35m 50m 70m 100m
+foreach step 2m 10m 20m 35m 50m 70m 100m 140m 180m 220m
   alterparam drive = $step
   reset
   tran 5p 7.0408n 0 5p
   let output = v(op) - v(on)
-  linearize output
-  wrdata tone_{$step}.txt output
+  let cascode = v(cp) - v(cn)
+  linearize output cascode
+  wrdata tone_{$step}.txt output cascode
 end
 .endc
 .end
