@@ -146,3 +146,6 @@ Tone        High, model   High, trans.  Low, model    Low, trans.
 - The quiescent currents are constant, so the model has no power-up or bias
   settling.
 - The iref input is a resistor at its operating point.
+- M1's current is a cubic in vgs, so it is bounded only by the output
+  limit. Beyond the -5 dBm tone of section 4 the model has not been
+  compared with the transistors.
