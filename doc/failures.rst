@@ -209,3 +209,54 @@ benches named.
    region, and the row above reached it. The project's own LU.b script
    checks every part of each N+ area, and the planted layout fault lands
    one Cn on its own half's drain, which LVS catches.
+
+8. Behavioural model
+--------------------
+
+8.1 Cgs and Cgd counted twice
+   The gate row of M1 was first written as two-terminal branches to the
+   source and drain, while the drain and source rows of the capacitance
+   matrix already carried the same charge. The model read 0.15 to 0.24 dB
+   high at every corner. The gate row is now a one-terminal charge row,
+   and the error is 0.035 dB or less.
+
+8.2 Parallel RLC fit ill-conditioned
+   The least-squares columns in omega and 1/omega were about 20 decades
+   apart, and the tank fit returned a negative capacitance. Both columns
+   are scaled about the band centre before the solve.
+
+8.3 No output limit under a current-source drive
+   An ideal current forced into the cascode node must pass through the
+   cascodes, so nothing compressed at 0.9 V per side. The limit bench now
+   drives the M1 gates with Ls in the source and scales the linear current
+   from the smallest step. The model then follows the transistors within
+   0.07 dB of gain change up to -10 dBm in the high range.
+
+8.4 Transient stopped with timestep too small
+   Capacitances blended between the ranges multiplied the time derivative
+   of a voltage, so OpenVAF added implicit equations and a static
+   transient stopped near 790 ns. The blended capacitances are written
+   inside ddt() as charges.
+
+8.5 A wiring capacitor sent to ground
+   The 19 fF drain-to-source wiring capacitor was looked up by the order of
+   its two net names and landed on ground. The lookup no longer depends on
+   that order.
+
+8.6 Singular matrix under a narrow replica
+   With the replica ten times narrower a plain Newton start left the
+   board's reference diode without conductance, and ngspice warned before
+   it recovered. The model decks start the operating point with gmin
+   stepping (.options noopiter), so no run ends with that warning.
+
+8.7 A decade slip in the bias did not move the model below 15 dB
+   The replica ten times narrower, ten and a hundred times too wide or ten
+   times too long, and its loss resistor, the cascode replica, the
+   level-shift resistor, the vcas current source and the follower each a
+   decade off kept the model's high-range gain between 17.45 and
+   28.14 dB at typ (model bench, one slip at a time). The bias holds the
+   core current well enough that none of them makes a fault for the model's
+   gain row. The planted fault that the model must follow is the tank
+   inductors of the top cell typed a decade low (0.3 nH), which the fit
+   reads through the tank runs, and the model's gain falls to -7.6 to
+   -8.7 dB over the four corners.
