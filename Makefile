@@ -16,7 +16,7 @@ endif
 
 export PDK PDK_ROOT
 
-.PHONY: netlist venv typ corners check clean FORCE
+.PHONY: netlist venv typ corners check clean model FORCE
 
 # ----------------------------------------------------------------------------
 # Python environment
@@ -193,6 +193,27 @@ png: doc/lna_core_layout.png
 
 doc/lna_core_layout.png: $(GDS)/lna_core.gds layout/lna_core_png.py
 	$(KLAYOUT) -r layout/lna_core_png.py
+
+# ----------------------------------------------------------------------------
+# Behavioural model
+# ----------------------------------------------------------------------------
+# Block runs, fit, OpenVAF and the gain of model and transistors at typ,
+# with lna_core extracted. The command writes the comparison beside its runs.
+MODEL_RUN  := build/signoff/lna.sim.model/spec/model/typ
+
+model: netlist venv extracted
+	signoff sim $(CONFIG) model --corner typ
+	@cat $(MODEL_RUN)/comparison.txt
+
+# ----------------------------------------------------------------------------
+# Datasheet
+# ----------------------------------------------------------------------------
+# Reads the latest runs and starts none: the sign-off run of make check, the
+# grid of make corners, the extraction and the two-tone record of make iip3.
+.PHONY: datasheet
+
+datasheet: venv
+	$(PYTHON) -m lagstep_lna.datasheet --root . --output doc
 
 # ----------------------------------------------------------------------------
 # Two-tone intercept
