@@ -89,6 +89,8 @@ def test_model_includes_in_place_of_transistors(tmp_path, monkeypatch):
     import sys
     import types
 
+    import lagstep_lna
+
     calls = []
 
     class Prepared:
@@ -105,7 +107,9 @@ def test_model_includes_in_place_of_transistors(tmp_path, monkeypatch):
         def transistors(self):
             raise AssertionError("the model run must not take the transistors")
 
-    monkeypatch.setitem(sys.modules, "lagstep_lna.model", types.SimpleNamespace(prepare=prepare))
+    stand_in = types.SimpleNamespace(prepare=prepare)
+    monkeypatch.setitem(sys.modules, "lagstep_lna.model", stand_in)
+    monkeypatch.setattr(lagstep_lna, "model", stand_in, raising=False)
     includes, osdi = iip3.prepare(Surroundings(), transistors=False)
     assert includes.splitlines() == [".include /models/lna_model.spice",
                                      f".include {iip3.SOURCE}"]
