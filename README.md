@@ -174,6 +174,7 @@ The other targets are listed below.
 | make rules | the project's own LU.b and wide-line spacing checks on the drawn core |
 | make m1y | Y-parameters of one M1 in four netlist forms |
 | make png | doc/lna_core_layout.png from the GDS |
+| make iip3 | two-tone IIP3 of both ranges on the model at the four corners and on the transistors at typ, with P1dB beside it, in doc/linearity.rst and build/iip3/iip3.json |
 | make datasheet | doc/datasheet.rst and its plots, from the latest sign-off run, grid, extraction and two-tone record |
 | make clean | removes build/ |
 
