@@ -76,17 +76,23 @@ def measure(surroundings, transistors, jobs=1, levels=LEVELS_DBM):
         pool.shutdown(cancel_futures=True)
 
     record = {"source": "transistors" if transistors else "model",
-              "corner": surroundings.corner, "vdd": surroundings.vdd, "temp": surroundings.temp}
+              "corner": surroundings.corner, "vdd": surroundings.vdd, "temp": surroundings.temp,
+              "failures": []}
     for mode in RANGES:
         rows = [results[(mode, index, level)][0] for index, level in enumerate(levels)]
         tones = {key: [row[key] for row in rows]
                  for key in ("input_dbm", "fundamental_dbm", "im3_dbm",
                              "im3_lower_dbm", "im3_upper_dbm", "floor_dbm")}
+
+        # A range whose slopes are refused keeps its tones, for the record
+        iip3 = None
+        slopes = (twotone.slope(tones["input_dbm"], tones["fundamental_dbm"]),
+                  twotone.slope(tones["input_dbm"], tones["im3_dbm"]))
         try:
             iip3, slopes = twotone.intercept(tones["input_dbm"], tones["fundamental_dbm"],
                                              tones["im3_dbm"])
         except MeasureError as error:
-            raise MeasureError(f"{mode} range: {error}") from None
+            record["failures"].append(f"{mode} range: {error}")
         tones.update(iip3_dbm=iip3, fundamental_slope=slopes[0], im3_slope=slopes[1],
                      run_seconds=[results[(mode, index, level)][1]
                                   for index, level in enumerate(levels)])
@@ -98,6 +104,8 @@ def run_bench(transistors, jobs):
     surroundings = spice.Surroundings()
     record = measure(surroundings, transistors, jobs)
     (surroundings.folder / TONES_FILE).write_text(json.dumps(record, indent=2) + "\n")
+    if record["failures"]:
+        raise MeasureError("; ".join(record["failures"]))
     for mode in RANGES:
         tones = record[mode]
         print(f"iip3_{mode}_dbm = {tones['iip3_dbm']:.6g} dBm")
@@ -166,6 +174,9 @@ def collect(root):
                 runs[name] = read_tones(Path(root) / name)
             except MeasureError as error:
                 missing[name] = failure(Path(root) / name) or str(error)
+                continue
+            if runs[name].get("failures"):
+                missing[name] = "; ".join(runs[name]["failures"])
     return runs, missing
 
 
@@ -186,7 +197,7 @@ def summary(runs):
 
 
 def figure(value, unit="dBm"):
-    return "not run" if value is None else f"{value:.1f} {unit}"
+    return "no value" if value is None else f"{value:.1f} {unit}"
 
 
 def list_table(header, body):
@@ -320,7 +331,9 @@ def document(root, result, runs, missing):
 
     if missing:
         lines += section(6, "Runs that gave no result")
-        lines += paragraph("The runs below gave no tones, and their figures read not run.") + [""]
+        lines += paragraph(
+            "The runs below gave no intercept, and their figures read no value. A run "
+            "whose slopes were refused still lists its tones and slopes above.") + [""]
         lines += list_table(["Run", "Reason"], [[name, reason] for name, reason in missing.items()])
     return "\n".join(lines) + "\n"
 
