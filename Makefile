@@ -219,13 +219,15 @@ datasheet: venv
 # Two-tone intercept
 # ----------------------------------------------------------------------------
 # The model's iip3 bench at the four corners of the specification, then the
-# transistor two-tone run at typ, one after another with two ngspice runs at
-# once inside each. The p1db bench of both ranges at the same corners gives
-# the compression beside the intercept, two runs at once. A run that fails
-# still leaves its folder and log, and doc/linearity.rst marks it.
+# transistor two-tone run at typ, one after another with IIP3_JOBS ngspice
+# runs at once inside each (make iip3 IIP3_JOBS=6 on an idle machine). The
+# p1db bench of both ranges at the same corners gives the compression beside
+# the intercept, two runs at once. A run that fails still leaves its folder
+# and log, and doc/linearity.rst marks it.
 IIP3          := build/iip3
 IIP3_CORNERS  := typ slow_hot slow_cold fast_cold
 IIP3_RUNS     := $(IIP3_CORNERS:%=model_%) transistors_typ
+IIP3_JOBS     ?= 2
 P1DB_RUNS     := $(foreach corner,$(IIP3_CORNERS),p1db_$(corner)_high p1db_$(corner)_low)
 
 .PHONY: iip3
@@ -237,12 +239,12 @@ iip3: netlist venv extracted
 
 $(IIP3)/transistors_typ.log: FORCE
 	@rm -rf $(IIP3)/transistors_typ && mkdir -p $(IIP3)
-	-IIP3_JOBS=2 signoff sim linearity/lna.toml iip3_transistors --corner typ --samples 0 \
+	-IIP3_JOBS=$(IIP3_JOBS) signoff sim linearity/lna.toml iip3_transistors --corner typ --samples 0 \
 	  --out $(IIP3)/transistors_typ > $@ 2>&1
 
 $(IIP3)/model_%.log: FORCE
 	@rm -rf $(IIP3)/model_$* && mkdir -p $(IIP3)
-	-IIP3_JOBS=2 signoff sim signoff/lna.toml iip3 --corner $* --samples 0 \
+	-IIP3_JOBS=$(IIP3_JOBS) signoff sim signoff/lna.toml iip3 --corner $* --samples 0 \
 	  --out $(IIP3)/model_$* > $@ 2>&1
 
 $(IIP3)/p1db_%.log: FORCE

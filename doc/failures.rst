@@ -260,3 +260,18 @@ benches named.
    inductors of the top cell typed a decade low (0.3 nH), which the fit
    reads through the tank runs, and the model's gain falls to -7.6 to
    -8.7 dB over the four corners.
+
+9. Two-tone bench
+-----------------
+
+9.1 A varying time step made false IM3
+   With the step chosen by trtol=1 and capped at 1 ns, IM3 at -40 dBm per
+   tone read -58.6 dBm against -92.8 dBm with a fixed 5 ps step, and a
+   10 ps cap still read 16 dB high. The two-tone deck holds the step at
+   2.5 ps for the whole run, and the slope check refuses products that
+   grow like the tones.
+
+9.2 The kit's compiled models not found
+   The kit's .spiceinit names its compiled models through PDK, and a shell
+   that had PDK set to another kit left ngspice without the sg13 devices.
+   The runner of the command benches sets PDK for every ngspice run.

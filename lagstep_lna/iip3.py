@@ -21,9 +21,6 @@ LEVELS_DBM = (-40.0, -35.0, -30.0)
 TONES_FILE = "iip3_tones.json"
 COMMAND = "make iip3"
 
-# The kit's .spiceinit finds its compiled models through PDK, which a shell
-# outside make may have set to another kit.
-KIT = "ihp-sg13g2"
 
 
 # ----------------------------------------------------------------------------
@@ -58,7 +55,6 @@ def run_level(folder, deck, includes, osdi, mode, level):
 
 def measure(surroundings, transistors, jobs=1, levels=LEVELS_DBM):
     """Tones and intercept of both ranges at the corner of the surroundings."""
-    os.environ["PDK"] = KIT
     includes, osdi = prepare(surroundings, transistors)
     if not DECK.is_file():
         raise MeasureError(f"{DECK}: missing")

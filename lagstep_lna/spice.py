@@ -96,7 +96,9 @@ def run(deck, folder, osdi=()):
     path.write_text(deck)
     write_spiceinit(folder, osdi)
 
-    result = subprocess.run(["ngspice", "-b", path.name], cwd=folder,
+    # The kit's .spiceinit names its compiled models through PDK
+    environ = dict(os.environ, PDK="ihp-sg13g2")
+    result = subprocess.run(["ngspice", "-b", path.name], cwd=folder, env=environ,
                             capture_output=True, text=True)
     log = result.stdout + result.stderr
     (folder / f"{name}.log").write_text(log)
