@@ -10,7 +10,7 @@ from pathlib import Path
 
 import numpy as np
 
-from . import fit, netlist
+from . import fit, netlist, tone
 from .spice import BOARD, ROOT, TOP_NETLIST, SimulationError, Surroundings, run
 from .tables import MeasureError, read_vectors
 
@@ -18,7 +18,19 @@ DECKS = ROOT / "benches" / "model"
 SOURCE = ROOT / "benches" / "source.spice"
 VERILOG_A = ROOT / "models" / "lna_model.va"
 REFERENCE_CURRENT = 100e-6
-GSEL_WIDTH = 0.05
+
+# Fixed shapes of the model, not fitted
+FIXED = {
+    "gsel_width":   0.05,     # tanh width of the range switch (V)
+    "supply_on":    0.7,      # vdd at half bias (V)
+    "supply_width": 0.05,     # tanh width of the bias turn-on (V)
+    "v_bound":      0.25,     # vgs at which M1's polynomial is held (V)
+}
+
+# The gsel bench gives settle_ns of 3.3 ns at typ to within 0.5 dB. With the
+# gain going from a quarter to all of its final value, that is about 2.5
+# time constants of one lag.
+RANGE_LAG = 1.0e-9
 
 # Nets of the positive half's output stage, and their names in the block decks
 TRIO_NETS = {"outp": "o", "casp": "c", "vcas": "vcas", "steer": "steer",
@@ -103,6 +115,11 @@ class Core:
         l_is, q_is = netlist.inductor(self.top, ["drp", "casp"])
         return {"l_s": l_s, "q_s": q_s, "l_is": l_is, "q_is": q_is}
 
+    def tank_loss(self):
+        """Series resistance of Ld at 2.45 GHz."""
+        l_d, q_d = netlist.inductor(self.top, ["vdd", "outp"])
+        return fit.OMEGA * l_d / q_d
+
 
 def subcircuit(name, ports, devices, nodes):
     lines = [netlist.renamed(device, nodes) for device in devices]
@@ -154,6 +171,15 @@ def run_output(core, bias, folder):
     run(deck("output.sp"), folder)
 
 
+def run_decap(surroundings, folder):
+    folder.mkdir(parents=True, exist_ok=True)
+    (folder / "devices.spice").write_text(
+        f".include {surroundings.header}\n.include {surroundings.netlist}\n")
+    run(deck("decap.sp"), folder)
+    frequency, (admittance,) = read_vectors(folder / "decap_y.txt", 1, complex_values=True)
+    return fit.decoupling(frequency, admittance)
+
+
 def compile_model(folder):
     target = Path(folder) / "lna_model.osdi"
     result = subprocess.run(["openvaf", str(VERILOG_A), "-o", str(target)],
@@ -181,19 +207,20 @@ def model_card(parameters):
 
 MODEL_PARAMETERS = (
     "c_in", "r_feed", "c_feed", "c_n", "r_gate",
-    "c_gs", "c_gd", "c_gb", "c_dg", "c_dd", "c_ds", "c_sg", "c_sd", "c_ss",
-    "gm1", "gm3", "gds", "gmb", "i_drain", "l_s", "q_s", "l_is", "q_is",
+    "c_gs", "c_gd", "c_gb", "c_ds", "c_db", "c_sb", "delay_m1", "g_delay",
+    "gm1", "gm2", "gm3", "gds", "gmb", "i_drain", "v_bound", "l_s", "q_s", "l_is", "q_is",
     *[f"{name}_{mode}" for mode in fit.RANGES
-      for name in ("g_cc", "c_cc", "g_oc", "c_oc", "g_co", "c_co", "g_oo", "c_oo",
-                   "share", "i_limit", "knee")],
-    "l_tank", "c_tank", "r_tank",
+      for name in ("g_cc", "c_cc", "g_oc", "delay", "g_co", "c_co", "g_oo", "c_oo",
+                   "share", "i_limit", "knee", "cubic")],
+    "l_tank", "c_tank", "r_tank", "r_series",
     "c_wire_in", "c_wire_gate", "c_wire_source", "c_wire_drain", "c_wire_cascode",
     "c_wire_out", "c_wire_in_gate", "c_wire_gate_source", "c_wire_gate_drain",
     "c_wire_drain_source", "c_wire_cascode_out", "c_wire_gate_gate",
     "c_wire_source_source", "c_wire_drain_drain", "c_wire_cascode_cascode",
     "c_wire_out_out", "c_wire_gate_drain_cross", "c_wire_gate_source_cross",
     "c_wire_drain_source_cross",
-    "i_supply_high", "i_supply_low", "r_iref", "gsel_width",
+    "i_supply_high", "i_supply_low", "r_iref", "c_decap", "c_damp", "r_damp",
+    "gsel_width", "range_lag", "supply_on", "supply_width",
 )
 
 
@@ -211,7 +238,11 @@ def prepare(surroundings, folder, alongside=None):
     os.environ["PDK"] = "ihp-sg13g2"
     folder = Path(folder)
     core = Core(surroundings)
-    bias = run_joined(surroundings, folder / "joined")
+    with ThreadPoolExecutor(max_workers=2) as executor:
+        joined = executor.submit(run_joined, surroundings, folder / "joined")
+        decap = executor.submit(run_decap, surroundings, folder / "decap")
+        bias = joined.result()
+        decoupling = decap.result()
 
     with ThreadPoolExecutor(max_workers=2) as executor:
         m1 = executor.submit(run_m1, core, bias["high"], folder / "m1")
@@ -232,12 +263,17 @@ def prepare(surroundings, folder, alongside=None):
                       if not name.endswith("_tank")}
         parameters.update(output)
 
+    parameters["r_series"] = core.tank_loss()
+    parameters["l_tank"], parameters["r_tank"] = fit.tank_with_series(
+        parameters["r_tank"], parameters["l_tank"], parameters["r_series"])
+    parameters.update(decoupling)
     parameters.update(core.inductors())
     parameters.update(fit.wiring_parameters(core.wiring))
     for mode in fit.RANGES:
         parameters[f"i_supply_{mode}"] = bias[mode]["idd"]
     parameters["r_iref"] = bias["high"]["iref"] / REFERENCE_CURRENT
-    parameters["gsel_width"] = GSEL_WIDTH
+    parameters.update(FIXED)
+    parameters["range_lag"] = RANGE_LAG
 
     osdi = compile_model(folder)
     card = folder / "lna_model.spice"
@@ -260,6 +296,33 @@ def gain(includes, folder, osdi=()):
     return result
 
 
+def stability(includes, folder, osdi=()):
+    """Least Re of the common-mode input impedance, 1 to 100 GHz, and the
+    largest gap in dB between the tone gain after power-up and the .ac gain,
+    over both ranges."""
+    folder.mkdir(parents=True, exist_ok=True)
+    (folder / "ip.spice").write_text(includes + f".include {SOURCE}\n")
+    run(deck("stability.sp"), folder, osdi=osdi)
+    least, worst = [], []
+    for mode in fit.RANGES:
+        _, (impedance,) = read_vectors(folder / f"zcm_{mode}.txt", 1, complex_values=True)
+        _, (ac_gain,) = read_vectors(folder / f"ac_{mode}.txt", 1, complex_values=True)
+        time, (output, emf) = read_vectors(folder / f"tone_{mode}.txt", 2)
+        least.append(float(np.min(impedance.real)))
+        worst.append(tone_error(time, output, emf, abs(ac_gain[0])))
+    return min(least), max(worst, key=abs)
+
+
+def tone_error(time, output, emf, ac_gain, window=15e-9):
+    """Tone gain over the last WINDOW of a run less the .ac gain, in dB."""
+    start, stop = time[-1] - window, time[-1]
+    level = abs(tone.phasor(time, emf, fit.F0, start, stop))
+    if level <= 0:
+        raise MeasureError("no tone at the source")
+    gain = abs(tone.phasor(time, output, fit.F0, start, stop)) / level
+    return 20 * np.log10(gain / ac_gain)
+
+
 # ----------------------------------------------------------------------------
 # Command bench
 # ----------------------------------------------------------------------------
@@ -272,6 +335,7 @@ def main():
                            alongside=lambda: gain(includes, folder / "gain_transistors"))
         transistors = prepared.alongside
         model = gain(prepared.includes, folder / "gain_model", prepared.osdi)
+        least_re, tone_gap = stability(prepared.includes, folder / "stability", prepared.osdi)
     except (SimulationError, MeasureError, OSError) as error:
         print(f"model: {error}", file=sys.stderr)
         return 1
@@ -284,6 +348,11 @@ def main():
         ("gain_transistor_db", transistors["high"], "dB"),
         ("gain_transistor_low_db", transistors["low"], "dB"),
         ("step_transistor_db", transistors["high"] - transistors["low"], "dB"),
+        ("gain_error_low_db", abs(model["low"] - transistors["low"]), "dB"),
+        ("step_error_db", abs((model["high"] - model["low"])
+                              - (transistors["high"] - transistors["low"])), "dB"),
+        ("zcm_re_min_ohm", least_re, "ohm"),
+        ("tone_error_db", abs(tone_gap), "dB"),
     ]
     for name, value, unit in figures:
         print(f"{name} = {value:.4f} {unit}")

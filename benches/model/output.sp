@@ -7,7 +7,8 @@ lna model output bench: cascode trio and tank of both halves
 * the tank and the mixer load are the instance lines of the netlists under
 * test. Every level is held by a source at the value of the joined circuit's
 * operating point in the range run. Tone files are named by the gate
-* amplitude (tone_20m.txt is 20 mV).
+* amplitude (tone_20m.txt is 20 mV), and each holds the differential output,
+* the differential cascode node and the held M1 drain current.
 .include bias.spice
 .include devices.spice
 
@@ -60,6 +61,15 @@ X11  on vdd tank
 X12  op on 0 mixer_load
 
 * ----------------------------------------------------------------------------
+* M1 alone from the same gate, its drain current into a held cascode node
+* ----------------------------------------------------------------------------
+* This copy carries M1's own compression without the cascodes and tank.
+Vhold ch  0 dc {v_cascode}
+X15   dh gp sh 0 m1
+X16   sh degeneration
+X17   dh ch interstage
+
+* ----------------------------------------------------------------------------
 * Analyses
 * ----------------------------------------------------------------------------
 * The current into a port is the negative of i(V) of its source.
@@ -89,8 +99,9 @@ foreach step 2m 10m 20m 35m 50m 70m 100m 140m 180m 220m
   tran 5p 7.0408n 0 5p
   let output = v(op) - v(on)
   let cascode = v(cp) - v(cn)
-  linearize output cascode
-  wrdata tone_{$step}.txt output cascode
+  let drain = -i(vhold)
+  linearize output cascode drain
+  wrdata tone_{$step}.txt output cascode drain
 end
 .endc
 .end
