@@ -313,7 +313,7 @@ def stability(includes, folder, osdi=()):
     return min(least), max(worst, key=abs)
 
 
-def tone_error(time, output, emf, ac_gain, window=15e-9):
+def tone_error(time, output, emf, ac_gain, window=8e-9):
     """Tone gain over the last WINDOW of a run less the .ac gain, in dB."""
     start, stop = time[-1] - window, time[-1]
     level = abs(tone.phasor(time, emf, fit.F0, start, stop))
@@ -334,8 +334,12 @@ def main():
         prepared = prepare(surroundings, folder,
                            alongside=lambda: gain(includes, folder / "gain_transistors"))
         transistors = prepared.alongside
-        model = gain(prepared.includes, folder / "gain_model", prepared.osdi)
-        least_re, tone_gap = stability(prepared.includes, folder / "stability", prepared.osdi)
+        with ThreadPoolExecutor(max_workers=2) as executor:
+            model = executor.submit(gain, prepared.includes, folder / "gain_model", prepared.osdi)
+            checks = executor.submit(stability, prepared.includes, folder / "stability",
+                                     prepared.osdi)
+            model = model.result()
+            least_re, tone_gap = checks.result()
     except (SimulationError, MeasureError, OSError) as error:
         print(f"model: {error}", file=sys.stderr)
         return 1

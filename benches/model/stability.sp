@@ -14,18 +14,20 @@ Icmp 0 inp dc 0 ac 0
 Icmn 0 inn dc 0 ac 0
 
 .options noopiter
-.options method=gear reltol=1e-4 trtol=1
+* With reltol at 1e-4 the tone read 0.06 to 0.14 dB above the .ac gain
+* from the time step alone; at 1e-5 that is below 0.02 dB.
+.options method=gear reltol=1e-5 trtol=1
 
 * ----------------------------------------------------------------------------
 * Analyses
 * ----------------------------------------------------------------------------
 * The tone is -40 dBm of available power, as in the function bench, and runs
-* 30 ns from settle_time; the last 15 ns are read. Steps near the tone's
+* 16 ns from settle_time; the last 8 ns are read. Steps near the tone's
 * start come closer than wrdata prints, so the record is linearized.
 .control
 set num_threads=1
 save v(outp) v(outn) v(emfp) v(inp) v(inn) vpinp#branch vpinn#branch
-let stop = settle + 30n
+let stop = settle + 16n
 let first = settle - 1n
 set later = 0
 foreach range high low
