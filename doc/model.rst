@@ -16,62 +16,39 @@ source, the M1 drain and the cascode node as real nodes, so the gate voltage
 and the current lost at the drain are solved and not assumed. The parts are
 listed below in signal order.
 
-==================  ===========================================================
-Part                Equations
-==================  ===========================================================
-Input               Cin from the pin to the gate, gate feed (R and its substrate
-                    C) to ground, Cn from the gate to the opposite drain, series
-                    gate resistance to the inner gate
-M1                  gate row Cgs, Cgd, Cgb; drain and source rows as the
-                    device's capacitance matrix against the bulk;
-                    id = gm1 vgs + gm3 vgs^3 + gds vds - gmb vs
-Ls, Lis             inductor with the series loss of Q = 10 at 2.45 GHz and
-                    2.5 fF per nH at each end, as in the project's ind_q
-Cascode trio        two-port Y between cascode node and output, one set a range
-Output limit        tank current x / (1 + (x / i_limit)^(2 knee))^(1 / (2 knee))
-Tank                Ld, Ct and Rp in parallel per side, Ld to vdd
-Wiring              capacitors of the core netlist between the model's nodes
-Quiescent currents  M1 current through the tanks, the rest from vdd to vss,
-                    iref loaded by its operating-point resistance
-==================  ===========================================================
-
-The range is a smooth function of gsel, 0.5 (1 + tanh((V(gsel) - V(vdd)/2) /
-50 mV)), which blends every range-dependent parameter between its low and
-high value. The mixer load, the pad and Lg are not part of the model; they
-stay in the board surroundings of every deck.
-
-2. Block runs and fit
----------------------
-
-The model bench (``make model``, or ``signoff sim signoff/lna.toml model``)
-runs the block decks of benches/model on the transistors of the netlist
-under test, with lna_core extracted, at each corner. The bias of every block
-run is read from an operating point of the joined circuit in each range, so
-a fault in lna_bias moves every fitted parameter. lagstep_lna/fit.py turns
-the tables into parameters, as the next table shows.
-
-==============  ===================================================  ==============================
+==================  ===================================================  ==============================
 Deck            Run                                                  Parameters
 ==============  ===================================================  ==============================
 joined.sp       .op of the whole circuit, both ranges                bias of the other decks, supply
                                                                      current, iref resistance
-m1.sp           one M1 at its bias: Y-matrix 2.2 to 2.7 GHz, DC      gate resistance, Cgs, Cgd, Cgb,
-                sweep +/-0.1 V; Cin, Cn and gate feed alone          matrix rows, gm1, gm3, gds, gmb,
-                                                                     Cin, Cn, feed
-output.sp       trio Y at 2.45 GHz; Ld and Ct alone 2.2 to 2.7 GHz;  trio two-port, DC share, tank
-                both halves from the M1 gates through Lis, trio and  RLC, output limit and knee
-                tank to the mixer load, gate tone 2 to 100 mV
+decap.sp        lna_decap alone, .ac 10 MHz to 20 GHz                c_decap, c_damp, r_damp
+m1.sp           one M1 at its bias: Y-matrix 2.2 to 2.7 GHz, DC      gate resistance, M1 capacitors,
+                sweep +/-0.1 V; Cin, Cn and gate feed alone          g_delay, gm1, gm2, gm3, gds,
+                                                                     gmb, Cin, Cn, feed
+output.sp       trio Y at 2.45 GHz; Ld and Ct alone 2.2 to 2.7 GHz;  trio two-port and delay, DC
+                both halves from the M1 gates through Lis, trio and  share, tank RLC, output limit
+                tank to the mixer load, gate tone 2 to 220 mV; one
+                more M1 into a held cascode node from the same gate
 gain.sp         .ac at 2.45 GHz, both ranges                         none: the check
+stability.sp    model alone: common-mode impedance at the input      none: the check
+                pins 1 to 100 GHz; -40 dBm tone from 1 us after
+                power-up against the .ac gain, both ranges
 ==============  ===================================================  ==============================
 
 The series gate resistance is the real part of a series RLC fit of 1/Ygg,
-and is taken off the Y-matrix before the capacitances are read. gm1 and gm3
-come from a fifth-order fit of the transfer curve over +/-80 mV. The
-compression of M1's own cubic term is divided out of the stepped output
-run before the limit is fitted, and the knee order (1 to 4) with the least
-error in dB is kept. Wiring capacitors are read from the core netlist and
-averaged over the halves. A pair of nets without an element of its own in
-the model is split to ground at both ends.
+and is taken off the Y-matrix before the capacitances are read. gm1, gm2
+and gm3 come from a fifth-order fit of the transfer curve over +/-80 mV.
+The fit stops with an error where any M1 capacitor comes out negative. The
+held M1 copy of the output bench carries M1's own compression, which the
+model already makes from gm2 and gm3. The linear tank current of each step
+is therefore scaled by that copy's drain current, and the limit is fitted
+to the compression that is left. Each step's error in dB is weighed against
+its own compression plus 0.02 dB, so the small and mid steps count as much
+as the clip. Ld's series resistance is read from the top cell, and l_tank
+and r_tank are set so that the tank with it keeps the parallel RLC fit at
+2.45 GHz. Wiring capacitors are read from the core netlist and averaged
+over the halves. A pair of nets without an element of its own in the model
+is split to ground at both ends.
 
 The same gain deck runs on the model and on the joined transistor circuit,
 so the whole-circuit gain is never a fitted parameter. The gain is
@@ -82,18 +59,39 @@ v(outp,outn) over half the EMF.
 
 The model and the transistors agree at every corner as the next table shows
 (``signoff sim signoff/lna.toml model --corner CORNER --samples 0``, lna_core
-extracted). The specification allows at most 1 dB of high-range error.
+extracted). The specification allows at most 1 dB of high-range error. The
+project's own rows hold the low-range error to 1 dB and the step error to
+0.5 dB.
 
-==========  ============  ============  ==========  ===========  ===========
-Corner      Model, high   Transistors   Error       Model, step  Transistors
-==========  ============  ============  ==========  ===========  ===========
-typ         26.648 dB     26.683 dB     0.035 dB    11.893 dB    11.886 dB
-slow_hot    24.468 dB     24.480 dB     0.012 dB    11.539 dB    11.526 dB
-slow_cold   25.684 dB     25.701 dB     0.018 dB    11.690 dB    11.680 dB
-fast_cold   26.072 dB     26.104 dB     0.032 dB    12.304 dB    12.306 dB
-==========  ============  ============  ==========  ===========  ===========
+==========  ============  ============  ==========  ==========  ===========  ===========
+Corner      Model, high   Transistors   Error       Error, low  Model, step  Transistors
+==========  ============  ============  ==========  ==========  ===========  ===========
+typ         26.635 dB     26.683 dB     0.048 dB    0.051 dB    11.889 dB    11.886 dB
+slow_hot    24.450 dB     24.480 dB     0.030 dB    0.041 dB    11.536 dB    11.526 dB
+slow_cold   25.669 dB     25.701 dB     0.033 dB    0.041 dB    11.688 dB    11.680 dB
+fast_cold   26.063 dB     26.104 dB     0.041 dB    0.036 dB    12.301 dB    12.306 dB
+==========  ============  ============  ==========  ==========  ===========  ===========
 
-A run takes 7 to 9 s a corner, with no more than two ngspice runs at once.
+The model alone is checked by the stability deck in the same run. The
+project's rows need the least Re of the common-mode impedance at the input
+pins, from 1 to 100 GHz, to be at least 0 ohm, and the tone gain after
+power-up to be within 0.2 dB of the model's own .ac gain, in both ranges.
+The next table gives both.
+
+==========  ================  ==============
+Corner      Least Re Zcm      Tone less .ac
+==========  ================  ==============
+typ         3.00 ohm          0.009 dB
+slow_hot    2.99 ohm          0.030 dB
+slow_cold   2.97 ohm          0.030 dB
+fast_cold   3.01 ohm          0.019 dB
+==========  ================  ==============
+
+The least Re falls at 100 GHz, the end of the sweep. With reltol at 1e-4
+the tone read 0.06 to 0.14 dB above the .ac gain from the time step alone,
+so the stability deck runs at 1e-5.
+
+A run takes about 20 s a corner, with no more than two ngspice runs at once.
 
 The bias fault was tried once at typ by editing the generated lna_bias
 netlist and restoring it afterwards. With the replica (XMBR) ten times wider, the model reads 18.50 dB
@@ -106,27 +104,32 @@ against 25.36 dB. Neither takes the high-range gain below 15 dB.
 The output bench drives both M1 gates with a 2.45 GHz tone from 2 to
 220 mV, each M1 returning through its own Ls, into Lis, the trio, the tank
 and the mixer load. The linear tank current of each step is g_oc times the
-cascode node's fundamental at the smallest step, scaled by the gate
-amplitude, and the limit and knee order are fitted to the compression of
-the output against it. In the low range the tank swing stays small, so
-that range's limit mostly stands for M1's own compression. The fitted
-values are listed below (``signoff sim signoff/lna.toml model --corner
-CORNER --samples 0``).
+cascode node's fundamental at the smallest step, scaled by the drain current
+of the held M1 copy. The limit current, the knee order (1 to 4) and the
+cubic weight are fitted to the compression of the output against it. The
+cubic weight gives the limit a third-order term, so the compression at
+small levels goes as the square of the level. The fitted values are listed
+below (``signoff sim signoff/lna.toml model --corner CORNER --samples 0``).
 
-==========  ==============  ============  ==============  ===========
-Corner      Limit, high     Knee, high    Limit, low      Knee, low
-==========  ==============  ============  ==============  ===========
-typ         5.21 mA         2             2.81 mA         1
-slow_hot    4.26 mA         2             2.37 mA         1
-slow_cold   4.70 mA         2             2.52 mA         1
-fast_cold   6.97 mA         2             3.04 mA         1
-==========  ==============  ============  ==============  ===========
+==========  ============  ==========  ============  ===========  =========  ===========
+Corner      Limit, high   Knee, high  Cubic, high   Limit, low   Knee, low  Cubic, low
+==========  ============  ==========  ============  ===========  =========  ===========
+typ         4.97 mA       3           0.1           2.81 mA      2          0.2
+slow_hot    4.62 mA       2           0.1           2.35 mA      2          0.35
+slow_cold   4.41 mA       3           0.1           2.32 mA      2          0.2
+fast_cold   7.43 mA       4           0             2.18 mA      3          0.1
+==========  ============  ==========  ============  ===========  =========  ===========
+
+At fast_cold the high range shows no compression of its own below 100 mV,
+so its limit has no cubic term and its third-order products at small
+levels come from M1 alone.
 
 The limit was checked once at typ by hand against the joined transistor
 circuit, with a tone from 1 us (after the bias has settled) and the gain
 read over 2.0 to 12 ns after its start, the same deck run on the model and
 on the transistors. The table gives the gain change from the -40 dBm gain.
-This check is not a bench and is not repeated by signoff.
+This check is not a bench and is not repeated by signoff. It was made
+before the present M1 and output limit, and has not been repeated on them.
 
 ==========  ============  ============  ============  ============
 Tone        High, model   High, trans.  Low, model    Low, trans.
@@ -142,10 +145,15 @@ Tone        High, model   High, trans.  Low, model    Low, trans.
 
 - The parameters are taken at 2.45 GHz, so the model is exact there and
   approximate across the band. The tank is a parallel RLC fitted over 2.2 to
-  2.7 GHz, about 1% off the impedance of Ld and Ct at 2.45 GHz.
-- The quiescent currents are constant, so the model has no power-up or bias
-  settling.
+  2.7 GHz, about 1% off the impedance of Ld and Ct at 2.45 GHz. Out of band
+  the drain of M1 is less lossy than on the transistors, and the least Re of
+  the common-mode impedance is about 3 ohm against 38 to 48 ohm near 30 GHz.
+- The output limit is memoryless and fitted at 2.45 GHz with the mixer
+  load, up to 220 mV at the M1 gate (about -10 dBm in the high range and
+  -5 dBm in the low range). It has not been compared with the transistors
+  beyond that.
+- M1's polynomial is fitted over +/-80 mV of vgs. Past 0.25 V its vgs is
+  held smoothly, which changes the current by less than 0.1% at 100 mV.
+- The bias turns on with vdd and iref, but the gain does not follow iref,
+  and the model has no bias settling of its own beyond the 1.3 ns range lag.
 - The iref input is a resistor at its operating point.
-- M1's current is a cubic in vgs, so it is bounded only by the output
-  limit. Beyond the -5 dBm tone of section 4 the model has not been
-  compared with the transistors.

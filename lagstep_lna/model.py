@@ -30,7 +30,7 @@ FIXED = {
 # The gsel bench gives settle_ns of 3.3 ns at typ to within 0.5 dB. With the
 # gain going from a quarter to all of its final value, that is about 2.5
 # time constants of one lag.
-RANGE_LAG = 1.0e-9
+RANGE_LAG = 1.3e-9
 
 # Nets of the positive half's output stage, and their names in the block decks
 TRIO_NETS = {"outp": "o", "casp": "c", "vcas": "vcas", "steer": "steer",

@@ -50,7 +50,7 @@ module lna_model(inp, inn, outp, outn, gsel, iref, vdd, vss);
   parameter real gm2      = 0.120;     // m1 bench: DC sweep, square term (A/V^2)
   parameter real gm3      = 0.068;     // m1 bench: DC sweep, cubic term (A/V^3)
   parameter real gds      = 3.1e-3;    // m1 bench: Re Ydd
-  parameter real gmb      = 3.7e-3;    // m1 bench: -Re Yds less gm1, gds and g_delay's share
+  parameter real gmb      = 3.7e-3;    // m1 bench: -Re Yds less gm1 and gds, plus g_delay's share
   parameter real i_drain  = 3.64e-3;   // m1 bench: operating point
   parameter real v_bound  = 0.25;      // fixed: vgs at which the transfer curve is held (V)
 
@@ -147,7 +147,7 @@ module lna_model(inp, inn, outp, outn, gsel, iref, vdd, vss);
   parameter real c_damp        = 10e-12;   // decap bench: Y of lna_decap, 10 MHz to 20 GHz
   parameter real r_damp        = 5;        // decap bench: Y of lna_decap, 10 MHz to 20 GHz
   parameter real gsel_width    = 0.05;     // fixed: tanh width of the range switch (V)
-  parameter real range_lag     = 1.0e-9;   // gsel bench: settle_ns of 3.3 ns at typ over ln(0.75/0.059)
+  parameter real range_lag     = 1.3e-9;   // gsel bench: settle_ns of 3.3 ns at typ over ln(0.75/0.059)
   parameter real supply_on     = 0.7;      // fixed: vdd at half bias (V)
   parameter real supply_width  = 0.05;     // fixed: tanh width of the bias turn-on (V)
 
