@@ -126,19 +126,23 @@ levels come from M1 alone.
 
 The limit was checked once at typ by hand against the joined transistor
 circuit, with a tone from 1 us (after the bias has settled) and the gain
-read over 2.0 to 12 ns after its start, the same deck run on the model and
+read over 2 to 12 ns after its start, the same deck run on the model and
 on the transistors. The table gives the gain change from the -40 dBm gain.
-This check is not a bench and is not repeated by signoff. It was made
-before the present M1 and output limit, and has not been repeated on them.
+This check is not a bench and is not repeated by signoff.
 
 ==========  ============  ============  ============  ============
 Tone        High, model   High, trans.  Low, model    Low, trans.
 ==========  ============  ============  ============  ============
--20 dBm     +0.02 dB      +0.06 dB
--15 dBm     -0.39 dB      -0.40 dB
--10 dBm     -2.30 dB      -2.37 dB      -0.54 dB      -0.52 dB
--5 dBm                                  -1.60 dB      -2.02 dB
+-20 dBm     -0.05 dB      +0.05 dB      -0.03 dB      +0.04 dB
+-15 dBm     -0.42 dB      -0.37 dB      -0.13 dB      -0.09 dB
+-10 dBm     -2.87 dB      -2.29 dB      -0.60 dB      -0.51 dB
+-5 dBm      -7.36 dB      -5.52 dB      -2.43 dB      -2.01 dB
 ==========  ============  ============  ============  ============
+
+With the output limit set out of reach, the model compresses by 0.29 dB
+at -10 dBm and 0.64 dB at -5 dBm in the high range, which is M1's share.
+The high range at -10 dBm lies at the top of the fitted steps, and beyond
+it the model compresses faster than the transistors.
 
 5. Limits of the model
 ----------------------
@@ -146,8 +150,11 @@ Tone        High, model   High, trans.  Low, model    Low, trans.
 - The parameters are taken at 2.45 GHz, so the model is exact there and
   approximate across the band. The tank is a parallel RLC fitted over 2.2 to
   2.7 GHz, about 1% off the impedance of Ld and Ct at 2.45 GHz. Out of band
-  the drain of M1 is less lossy than on the transistors, and the least Re of
-  the common-mode impedance is about 3 ohm against 38 to 48 ohm near 30 GHz.
+  the model's M1 departs from the transistor's Y-matrix (at 26 GHz Im Ydd
+  is 28 mS against 18 mS). The least Re of the common-mode impedance at the
+  input pins, read by the stability deck's probe by hand on the transistors
+  at typ, is 1.6 ohm at 100 GHz and 13.7 ohm between 10 and 40 GHz, against
+  3.0 ohm and 4.9 ohm on the model.
 - The output limit is memoryless and fitted at 2.45 GHz with the mixer
   load, up to 220 mV at the M1 gate (about -10 dBm in the high range and
   -5 dBm in the low range). It has not been compared with the transistors
