@@ -303,6 +303,11 @@ def stability(includes, folder, osdi=()):
     folder.mkdir(parents=True, exist_ok=True)
     (folder / "ip.spice").write_text(includes + f".include {SOURCE}\n")
     run(deck("stability.sp"), folder, osdi=osdi)
+    return read_stability(folder)
+
+
+def read_stability(folder):
+    """Figures of the stability deck's tables in FOLDER."""
     least, worst = [], []
     for mode in fit.RANGES:
         _, (impedance,) = read_vectors(folder / f"zcm_{mode}.txt", 1, complex_values=True)

@@ -4,6 +4,7 @@
 import re
 from pathlib import Path
 
+import numpy as np
 import pytest
 
 from lagstep_lna import model, spice
@@ -104,3 +105,42 @@ def test_command_outside_signoff_exits_non_zero(monkeypatch, capsys):
         monkeypatch.delenv(key, raising=False)
     assert model.main() == 1
     assert "SIGNOFF_HEADER" in capsys.readouterr().err
+
+
+# ----------------------------------------------------------------------------
+# Stability deck
+# ----------------------------------------------------------------------------
+def write_stability(folder, mode, least_re, tone_db, ac_gain=20.0):
+    frequency = np.geomspace(1e9, 100e9, 101)
+    real = np.full(frequency.size, 40.0)
+    real[70] = least_re
+    rows = [f"{f:.9e} {r:.9e} {-10.0:.9e}" for f, r in zip(frequency, real)]
+    (folder / f"zcm_{mode}.txt").write_text("\n".join(rows) + "\n")
+    (folder / f"ac_{mode}.txt").write_text(f"2.45e9 {ac_gain:.9e} 0\n")
+    time = np.arange(0, 20e-9, 5e-12)
+    emf = 4.472e-3 * np.sin(2 * np.pi * 2.45e9 * time)
+    output = ac_gain * 10 ** (tone_db / 20) * 4.472e-3 * np.sin(2 * np.pi * 2.45e9 * time + 0.3)
+    rows = [f"{a:.12e} {b:.9e} {a:.12e} {c:.9e}" for a, b, c in zip(time, output, emf)]
+    (folder / f"tone_{mode}.txt").write_text("\n".join(rows) + "\n")
+
+
+@pytest.mark.parametrize("high, low", [((-12.0, 0.5), (25.0, -0.1)), ((25.0, -0.1), (-12.0, 0.5))])
+def test_stability_figures_take_the_worst_range(tmp_path, high, low):
+    write_stability(tmp_path, "high", *high)
+    write_stability(tmp_path, "low", *low)
+    least, gap = model.read_stability(tmp_path)
+    assert least == pytest.approx(-12.0, abs=0.5)
+    assert gap == pytest.approx(0.5, abs=0.01)
+
+
+def test_tone_error_of_a_known_gain():
+    time = np.arange(0, 20e-9, 5e-12)
+    emf = 1e-3 * np.sin(2 * np.pi * 2.45e9 * time)
+    output = 2 * 10.0 * 1e-3 * np.sin(2 * np.pi * 2.45e9 * time)
+    assert model.tone_error(time, output, emf, 10.0) == pytest.approx(20 * np.log10(2), abs=1e-3)
+
+
+def test_stability_with_a_range_missing(tmp_path):
+    write_stability(tmp_path, "high", 3.0, 0.01)
+    with pytest.raises(MeasureError, match="zcm_low.txt: missing"):
+        model.read_stability(tmp_path)
