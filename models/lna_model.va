@@ -91,8 +91,8 @@ module lna_model(inp, inn, outp, outn, gsel, iref, vdd, vss);
   // --------------------------------------------------------------------------
   // Output limit in each range
   // --------------------------------------------------------------------------
-  // The tank current is x/(1 + cubic u + u^knee)^(1/(2 knee)) of its linear
-  // value x, with u = (x/i_limit)^2. The cubic term sets the compression at
+  // The differential tank current is x/(1 + cubic u + u^knee)^(1/(2 knee))
+  // of its linear value x, with u = (x/i_limit)^2. The cubic term sets the compression at
   // small levels and the knee order the sharpness of the clip.
   parameter real i_limit_high = 5.2e-3;   // output bench, high: stepped gate tone
   parameter real knee_high    = 2;        // output bench, high: stepped gate tone
@@ -153,7 +153,7 @@ module lna_model(inp, inn, outp, outn, gsel, iref, vdd, vss);
 
   real frequency, target, high, g_cc, c_cc, g_oc, delay, g_co, c_co, g_oo, c_oo;
   real share, i_limit, knee, cubic, r_source, r_interstage, c_end_s, c_end_is;
-  real vgs_p, vgs_n, w_p, w_n, id_p, id_n, vo_p, vo_n, it_p, it_n, u_p, u_n;
+  real vgs_p, vgs_n, w_p, w_n, id_p, id_n, vo_p, vo_n, it_p, it_n, it_cm, it_dm, u;
   real reference, bias;
 
   analog begin
@@ -250,12 +250,16 @@ module lna_model(inp, inn, outp, outn, gsel, iref, vdd, vss);
     I(cln, vss) <+ V(cln, vss) - V(cn, vss) + delay*ddt(V(cln, vss));
     vo_p = V(outp, vdd);
     vo_n = V(outn, vdd);
-    it_p = g_oc*V(clp, vss);
-    it_n = g_oc*V(cln, vss);
-    u_p  = (it_p/i_limit)*(it_p/i_limit);
-    u_n  = (it_n/i_limit)*(it_n/i_limit);
-    it_p = it_p/pow(1 + cubic*u_p + pow(u_p, knee), 0.5/knee);
-    it_n = it_n/pow(1 + cubic*u_n + pow(u_n, knee), 0.5/knee);
+    // Only the differential half of the current is limited. The common mode
+    // holds M1's square term (DC and 2f), which the stepped fit already saw
+    // in its fundamental, so limiting it too compressed the high range by
+    // 0.6 dB more than the transistors at -10 dBm.
+    it_cm = 0.5*g_oc*(V(clp, vss) + V(cln, vss));
+    it_dm = 0.5*g_oc*(V(clp, vss) - V(cln, vss));
+    u     = (it_dm/i_limit)*(it_dm/i_limit);
+    it_dm = it_dm/pow(1 + cubic*u + pow(u, knee), 0.5/knee);
+    it_p  = it_cm + it_dm;
+    it_n  = it_cm - it_dm;
     // The range-blended capacitances sit inside ddt as charges, because a
     // voltage-dependent factor outside ddt makes OpenVAF add implicit
     // equations, on which the transient stalled with too small a timestep.
