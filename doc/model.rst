@@ -133,16 +133,19 @@ This check is not a bench and is not repeated by signoff.
 ==========  ============  ============  ============  ============
 Tone        High, model   High, trans.  Low, model    Low, trans.
 ==========  ============  ============  ============  ============
--20 dBm     -0.05 dB      +0.05 dB      -0.03 dB      +0.04 dB
--15 dBm     -0.42 dB      -0.37 dB      -0.13 dB      -0.09 dB
--10 dBm     -2.87 dB      -2.29 dB      -0.60 dB      -0.51 dB
--5 dBm      -7.36 dB      -5.52 dB      -2.43 dB      -2.01 dB
+-20 dBm     -0.04 dB      +0.05 dB      -0.03 dB      +0.04 dB
+-15 dBm     -0.34 dB      -0.37 dB      -0.12 dB      -0.09 dB
+-10 dBm     -2.30 dB      -2.29 dB      -0.49 dB      -0.51 dB
+-5 dBm      -6.25 dB      -5.52 dB      -1.34 dB      -2.01 dB
 ==========  ============  ============  ============  ============
 
-With the output limit set out of reach, the model compresses by 0.29 dB
-at -10 dBm and 0.64 dB at -5 dBm in the high range, which is M1's share.
-The high range at -10 dBm lies at the top of the fitted steps, and beyond
-it the model compresses faster than the transistors.
+The limit acts on the differential tank current alone. M1's square term
+puts a DC and a 2.45 GHz second harmonic into the common mode of each
+half, which the stepped fit already saw in its fundamental. With the limit
+on each half's whole current, the high range read -2.87 dB at -10 dBm. The
+-5 dBm tone lies beyond the fitted steps in the high range, and at the top
+of them in the low range, where the model compresses less than the
+transistors.
 
 5. Limits of the model
 ----------------------
