@@ -16,7 +16,61 @@ source, the M1 drain and the cascode node as real nodes, so the gate voltage
 and the current lost at the drain are solved and not assumed. The parts are
 listed below in signal order.
 
-==================  ===================================================  ==============================
+==================  ===========================================================
+Part                Equations
+==================  ===========================================================
+Input               Cin from the pin to the gate, gate feed (R and its substrate
+                    C) to ground, Cn from the gate to the opposite drain, series
+                    gate resistance to the inner gate
+M1                  Cgs, Cgd, Cgb, Cds, Cdb and Csb as two-terminal capacitors;
+                    id = gm1 vgs + gm2 vgs^2 + gm3 vgs^3 + gds vds - gmb vs
+                    + g_delay (vs - vs'), with vs' the source node through a
+                    20 ps lag and vgs held smoothly past 0.25 V
+Ls, Lis             inductor with the series loss of Q = 10 at 2.45 GHz and
+                    2.5 fF per nH at each end, as in the project's ind_q
+Cascode trio        two-port Y between cascode node and output, one set a range,
+                    the cascode current taken from the node through its delay
+Output limit        differential tank current x / (1 + cubic u +
+                    u^knee)^(1 / (2 knee)) with u = (x / i_limit)^2
+Tank                Ld with its series loss, Ct and Rp in parallel per side,
+                    Ld to vdd
+Wiring              capacitors of the core netlist between the model's nodes
+Supply              lna_decap as a capacitor beside a damped capacitor
+Quiescent currents  M1 current through the tanks, the rest from vdd to vss,
+                    iref loaded by its operating-point resistance, all scaled
+                    by the bias factor
+==================  ===========================================================
+
+The range is a smooth function of gsel, 0.5 (1 + tanh((V(gsel) - V(vdd)/2) /
+50 mV)), taken through a 1.3 ns lag on an internal node, and it blends every
+range-dependent parameter between its low and high value. The lag stands for
+the steer and vcas nets, whose settling gives the gsel bench its settle_ns
+of 3.3 ns at typ. The bias factor is 0.5 (1 + tanh((V(vdd) - 0.7 V) / 50 mV))
+times the reference current over 100 uA, so the supply current turns on
+with vdd and follows iref, while the gain does not follow iref. The mixer
+load, the pad and Lg are not part of the model. They stay in the board
+surroundings of every deck.
+
+The measured capacitance matrix of M1 is not reciprocal, because Im Yds and
+Im Ysd differ by about 130 fF. Written as a transcapacitance, that part grows
+without bound with frequency and made the common mode unstable near 27 GHz.
+It is made instead by g_delay (vs - vs'), which gives the same Im Yds at
+2.45 GHz and is bounded by g_delay out of band. The conductance it adds at
+2.45 GHz is taken off gmb. A lag near the 3 ps of a plain transit delay kept
+the instability, and lags from 10 ps on removed it. The cascode current
+carries its own 2.5 ps delay, the part of Im Yoc beyond the reciprocal Im Yco.
+
+2. Block runs and fit
+---------------------
+
+The model bench (``make model``, or ``signoff sim signoff/lna.toml model``)
+runs the block decks of benches/model on the transistors of the netlist
+under test, with lna_core extracted, at each corner. The bias of every block
+run is read from an operating point of the joined circuit in each range, so
+a fault in lna_bias moves every fitted parameter. lagstep_lna/fit.py turns
+the tables into parameters, as the next table shows.
+
+==============  ===================================================  ==============================
 Deck            Run                                                  Parameters
 ==============  ===================================================  ==============================
 joined.sp       .op of the whole circuit, both ranges                bias of the other decks, supply
@@ -120,9 +174,8 @@ slow_cold   4.41 mA       3           0.1           2.32 mA      2          0.2
 fast_cold   7.43 mA       4           0             2.18 mA      3          0.1
 ==========  ============  ==========  ============  ===========  =========  ===========
 
-At fast_cold the high range shows no compression of its own below 100 mV,
-so its limit has no cubic term and its third-order products at small
-levels come from M1 alone.
+At fast_cold the fit keeps no cubic term in the high range, so the
+third-order products of that range at small levels come from M1 alone.
 
 The limit was checked once at typ by hand against the joined transistor
 circuit, with a tone from 1 us (after the bias has settled) and the gain
@@ -143,9 +196,9 @@ The limit acts on the differential tank current alone. M1's square term
 puts a DC and a 2.45 GHz second harmonic into the common mode of each
 half, which the stepped fit already saw in its fundamental. With the limit
 on each half's whole current, the high range read -2.87 dB at -10 dBm. The
--5 dBm tone lies beyond the fitted steps in the high range, and at the top
-of them in the low range, where the model compresses less than the
-transistors.
+-5 dBm tone lies beyond the fitted steps in the high range, where the model
+compresses 0.7 dB more than the transistors, and at the top of them in the
+low range, where it compresses 0.7 dB less.
 
 5. Limits of the model
 ----------------------
@@ -160,8 +213,8 @@ transistors.
   3.0 ohm and 4.9 ohm on the model.
 - The output limit is memoryless and fitted at 2.45 GHz with the mixer
   load, up to 220 mV at the M1 gate (about -10 dBm in the high range and
-  -5 dBm in the low range). It has not been compared with the transistors
-  beyond that.
+  -5 dBm in the low range). Beyond that it was compared with the
+  transistors only in the hand check of section 4.
 - M1's polynomial is fitted over +/-80 mV of vgs. Past 0.25 V its vgs is
   held smoothly, which changes the current by less than 0.1% at 100 mV.
 - The bias turns on with vdd and iref, but the gain does not follow iref,
