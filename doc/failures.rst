@@ -261,6 +261,38 @@ benches named.
    reads through the tank runs, and the model's gain falls to -7.6 to
    -8.7 dB over the four corners.
 
+8.8 Transcapacitance made the model unstable
+   The non-reciprocal part of M1's capacitance matrix, written as a
+   transcapacitance, grows without bound with frequency, and the model's
+   common mode oscillated near 27 GHz through Lis and the drain
+   capacitance. A tone after power-up read about 12 dB below the model's
+   own .ac gain. The non-reciprocal part is now a bounded current from a
+   source node lagged by 20 ps, which matches at 2.45 GHz and is stable. A
+   3 ps lag still oscillated.
+
+8.9 Symmetrising alone left a negative capacitor
+   Setting the two drain-to-source entries equal left a source-to-bulk
+   capacitance of about -99 fF, and a negative capacitor beside Ls makes a
+   transient grow. M1 is written as six two-terminal capacitors and the
+   delayed current, and the fit stops on a negative capacitor.
+
+8.10 M1's square term clipped twice
+   Limiting each half's whole tank current also clipped the DC and second
+   harmonic of the gm2 term, which the stepped fit had already seen. The
+   high range compressed 2.87 dB at -10 dBm against 2.29 dB on the
+   transistors. The limit acts on the differential current alone, and the
+   model reads 2.30 dB.
+
+8.11 Tone gain read high from the time step
+   At reltol = 1e-4 the transient tone after power-up read 0.06 to 0.14 dB
+   above the model's .ac gain. The tone deck runs at 1e-5, and the
+   difference is below 0.03 dB.
+
+8.12 Time points printed as duplicates
+   The steps at the start of the tone were closer together than wrdata
+   prints, and the reader refused the table. The deck saves from 1 ns
+   before the tone and the record is resampled.
+
 9. Two-tone bench
 -----------------
 
@@ -275,3 +307,11 @@ benches named.
    The kit's .spiceinit names its compiled models through PDK, and a shell
    that had PDK set to another kit left ngspice without the sg13 devices.
    The runner of the command benches sets PDK for every ngspice run.
+
+9.3 No small-signal cubic term in the model's high range
+   The first model's high-range output limit, x/(1 + (x/I)^4)^(1/4), has
+   no cubic term, so IM3 in the high range rose with slopes of 2.6 to 5.2
+   and the bench refused the fit at every corner. On the transistors the
+   high-range IM3 sits 16.3 dB above the low range at -40 dBm for a 12 dB
+   step, so the cascodes add a cubic term of their own. The limit now has
+   a fitted cubic term (section 8.10 and the review of the model).
