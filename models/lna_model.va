@@ -245,9 +245,12 @@ module lna_model(inp, inn, outp, outn, gsel, iref, vdd, vss);
     I(cp, vss)  <+ c_end_is*ddt(V(cp, vss));
     I(cn, vss)  <+ c_end_is*ddt(V(cn, vss));
 
-    // Cascode trio; only the current it passes to the tank is limited
-    I(clp, vss) <+ V(clp, vss) - V(cp, vss) + delay*ddt(V(clp, vss));
-    I(cln, vss) <+ V(cln, vss) - V(cn, vss) + delay*ddt(V(cln, vss));
+    // Cascode trio; only the current it passes to the tank is limited. The
+    // range-dependent delay sits inside ddt: outside it OpenVAF made two
+    // implicit equations that crept for hundreds of ns in an idle transient
+    // and stalled the time step after about 600 ns.
+    I(clp, vss) <+ V(clp, vss) - V(cp, vss) + ddt(delay*V(clp, vss));
+    I(cln, vss) <+ V(cln, vss) - V(cn, vss) + ddt(delay*V(cln, vss));
     vo_p = V(outp, vdd);
     vo_n = V(outn, vdd);
     // Only the differential half of the current is limited. The common mode
