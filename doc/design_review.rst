@@ -256,7 +256,151 @@ drawn and extracted core.
      - signoff run, faults group: tests/faults/gsel_supply_vdd.patch caught
        by the row step_max.
 
-4. Runs
+4. Review of the behavioural model
+---------------------------------
+
+The plan's section on the model was reviewed before it was built (M1, M4
+and M5). The model and its bench were then read and run by a reviewer who
+had no part in them (MR1 to MR8), and the repairs were checked by a second
+reviewer (MS1 to MS4). MS5 was found while running make iip3 after the
+repairs. Open findings stand on signoff/pending.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 30 9 28 28
+
+   * - No.
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - M1
+     - The plan's model took vgs = iin/(s Cgs) and all of id into the tank,
+       which reads 1.2 to 2.2 dB high at typ, because Cgd1 carries about half
+       the gate current and part of id is lost at the drain.
+     - serious
+     - The gate, inner gate, M1 source, M1 drain and cascode node are real
+       nodes of the model, valued from Y-parameters of one M1 and of the
+       cascode trio at the bias of the joined circuit, with the extracted
+       wiring capacitors.
+     - model bench, model.gain_error_db at every corner on the extracted core
+       (row model_agreement, 0.030 to 0.048 dB).
+   * - M4
+     - With the only nonlinearity ahead of the range split both ranges print
+       the same IIP3.
+     - serious
+     - An output limit fitted per range from a stepped tone through M1, Lis,
+       the trio and the tank, past a held-node copy of M1, acting on the
+       differential current.
+     - make iip3: the ranges read +2.0 and +3.4 dBm on the model and -0.8 and
+       +1.5 dBm on the transistors at typ (see MS1).
+   * - M5
+     - No row could catch a fault that must move a model figure.
+     - moderate
+     - Row model_gain_high (model.gain_high_db at least 15 dB). The planted
+       fault types the tank inductors a decade low (0.3 nH) in the top cell,
+       which the fit reads. Decade slips in the bias were tried first and
+       kept the model above 17.4 dB (Design failures, note 8.7).
+     - signoff run, faults group: tests/faults/ld_decade_low.patch caught by
+       model_gain_high at every corner (-7.6 to -8.7 dB), while
+       model_agreement still holds.
+   * - MR1
+     - The model was unstable in common mode near 27 GHz (Re Zcm -82 ohm at
+       30.4 GHz), so a tone after power-up read about 12 dB below its .ac
+       gain. The non-reciprocal c_ds/c_sd pair was the cause, and the model
+       had no vdd decoupling.
+     - serious
+     - Six reciprocal capacitors and the non-reciprocal part as a bounded
+       current from a source node lagged by 20 ps, and lna_decap fitted from
+       its own run onto the vdd pin.
+     - rows model_common_mode (least Re Zcm 1 to 100 GHz, 2.97 to 3.01 ohm)
+       and model_tone (0.009 to 0.030 dB) at every corner.
+   * - MR2
+     - M1 had no square term, so the second-order products through Ls were
+       missing from IM3.
+     - serious
+     - id carries gm2 vgs^2 (0.120 A/V^2 at typ).
+     - tests/test_fit.py (square term fitted back with both signs); make
+       iip3.
+   * - MR3
+     - The high-range limit had no cubic term, so IM3 rose with slopes of 2.6
+       to 5.2 and the two-tone fit was refused.
+     - moderate
+     - A fitted cubic term in the limit, with each step weighted against its
+       own compression.
+     - iip3 bench: IM3 slope 3.02 (high) and 3.01 (low) at typ.
+   * - MR4
+     - M1's nonlinearity was counted twice, once in the limit fit and once in
+       the model.
+     - moderate
+     - The limit is fitted past a copy of M1 driving a held node, and acts on
+       the differential current only.
+     - hand check in the model's document, section 4: compression within 0.1
+       dB of the transistors up to -10 dBm.
+   * - MR5
+     - Three slips planted in the fit passed every test and model_agreement.
+     - moderate
+     - Known-answer tests of fit_m1, fit_output and the M1 rows; rows
+       model_agreement_low (at most 1 dB) and model_step_agreement (at most
+       0.5 dB).
+     - pytest; model bench at every corner.
+   * - MR6
+     - The model's pins were unlike the IP's: constant supply current, an
+       instant range switch, output common mode at vdd.
+     - moderate
+     - Supply and tank currents turn on with vdd and follow iref, a 1.3 ns
+       range lag, and Ld's series loss in the tank.
+     - operating point against the transistors at typ: 7.459 against 7.468
+       mA, outputs equal to 0.1 mV (second look, probe). The lag is open
+       (MS3).
+   * - MR7
+     - Stale texts in the model's document and the configuration.
+     - minor
+     - Rewritten.
+     - reading.
+   * - MR8
+     - The bounds of the model were not stated.
+     - minor
+     - The model's document, section 5, states them.
+     - reading.
+   * - MS1
+     - The model's M1 is a function of vgs alone, so its third-order products
+       are too small.
+     - serious
+     - Open: M1's vds terms from a two-dimensional sweep. Listed on
+       signoff/pending as model_im3.
+     - make iip3 at typ: model +2.0 / +3.4 dBm against transistors -0.8 /
+       +1.5 dBm.
+   * - MS2
+     - M1's polynomial is fitted over +/-80 mV of vgs and used past it at -10
+       dBm.
+     - moderate
+     - Open: a wider sweep and a curve that falls towards cut-off. Listed as
+       model_m1_range.
+     - a P1dB comparison of model and transistors, not run.
+   * - MS3
+     - The model settles 1.4 to 1.9 times slower than the transistors after a
+       gsel edge.
+     - moderate
+     - Open: the lag fitted per corner, or lagged in dB. Listed as
+       model_gsel_lag.
+     - a probe at typ: 4.7 and 6.2 ns against 3.3 ns.
+   * - MS4
+     - Texts left stale by the repairs.
+     - moderate
+     - The model's document and the pending list rewritten; the linearity
+       page regenerated by make iip3. The plan's model table (section 9 of
+       the plan) still lacks gm2, the delayed current and the decap.
+     - reading.
+   * - MS5
+     - OpenVAF made two implicit equations of the range-dependent cascode
+       delay multiplying ddt, which crept for hundreds of ns in an idle
+       transient and stalled every two-tone run after about 600 ns.
+     - serious
+     - The delay sits inside ddt as a charge.
+     - iip3 bench at typ: a corner in 38 s with six runs at once.
+
+5. Runs
 -------
 
 Sections 1 and 2 quote the first cut's ``signoff run signoff/lna.toml`` on
@@ -264,4 +408,6 @@ the schematic netlists and the pad sweep ``signoff sim signoff/lna.toml sp
 --samples 0 --at cpad=...`` at slow_hot and fast_cold. Section 3 rests on
 ``signoff run`` of signoff/lna.toml and signoff/lna_core.toml with the
 drawn core, and on the corner grid of ``make corners`` tabled in
-doc/corners.rst.
+doc/corners.rst. Section 4 rests on the model bench at the four corners
+(``signoff sim signoff/lna.toml model --corner C --samples 0``), the
+reviewers' probes at typ named in it, and ``make iip3``.

@@ -293,6 +293,14 @@ benches named.
    prints, and the reader refused the table. The deck saves from 1 ns
    before the tone and the record is resampled.
 
+8.13 Implicit equations stalled an idle transient
+   The cascode delay, blended between the ranges, multiplied ddt() of the
+   lagged node, so OpenVAF made two implicit equations. In an idle
+   transient they crept for hundreds of ns, time steps began to be
+   rejected near 550 ns, and a two-tone run at a fixed 2.5 ps step did not
+   reach its 1 us start in 16 minutes. The delay sits inside ddt() as a
+   charge, and the same run takes about 23 s.
+
 9. Two-tone bench
 -----------------
 

@@ -216,7 +216,18 @@ low range, where it compresses 0.7 dB less.
   -5 dBm in the low range). Beyond that it was compared with the
   transistors only in the hand check of section 4.
 - M1's polynomial is fitted over +/-80 mV of vgs. Past 0.25 V its vgs is
-  held smoothly, which changes the current by less than 0.1% at 100 mV.
+  held smoothly, which changes the current by less than 0.1% at 100 mV,
+  1.8% at 0.2 V and 10% at 0.25 V. At -10 dBm in the high range the
+  transistor's vgs swings from -0.34 to +0.16 V, so at that level M1 is
+  used well outside its fit, and the polynomial turns over at -0.18 V.
+- M1 is a function of vgs alone, without the vds terms of the transistor.
+  Its third-order products are therefore too small, and the model's IIP3
+  at typ reads 2.8 dB above the transistors' in the high range and 1.9 dB
+  in the low range (doc/linearity.rst).
+- The range lag is one pole of 1.3 ns, worked out from the settling of the
+  edge to the high range. The model settles in 4.7 ns after an edge to the
+  high range and 6.2 ns after an edge to the low range, against 3.1 to
+  3.4 ns on the transistors (a probe at typ, not a bench).
 - The bias turns on with vdd and iref, but the gain does not follow iref,
   and the model has no bias settling of its own beyond the 1.3 ns range lag.
 - The iref input is a resistor at its operating point.
