@@ -55,21 +55,28 @@ value over the corner grid of `make corners` with the extracted core, which
 covers ss, tt and ff at 1.08 and 1.32 V and -40 and 105 C and two
 combinations that cross the passives against the transistors. Schematic
 figures come from `make typ` and extracted figures from `make corners`
-(doc/corners.rst). The typical corner is tt, 1.2 V, 27 C.
+(doc/corners.rst). Model figures come from the model and iip3 benches of
+CI's `signoff run` at the four sign-off corners, since the grid was last
+run before the model was built. The typical corner is tt, 1.2 V, 27 C.
+The datasheet (doc/datasheet.rst, written by `make datasheet`) gives every
+figure with the run that made it.
 
-| Figure | Specification | Typical, schematic | Typical, extracted | Worst over the grid, extracted |
-|---|---|---|---|---|
-| High-range gain, 2.45 GHz, .ac | at least 15 dB | 26.8 dB | 26.7 dB | 24.5 dB, ss_1v08_105c |
-| High-range gain, function bench from power-up | at least 15 dB | 26.7 dB | 26.5 dB | 24.0 dB, ss_1v08_105c |
-| Gain step, 2.40 to 2.50 GHz | 12 +/- 2 dB | 11.65 to 12.26 dB | 11.71 to 12.10 dB | 11.52 dB, ss_1v08_105c, and 12.39 dB, ff_1v08_m40c |
-| Sdd11, 2.40 to 2.50 GHz, high range | at most -9 dB | -12.5 dB | -18.7 dB | -15.0 dB, ss_1v08_105c |
-| Sdd11, 2.40 to 2.50 GHz, low range | at most -9 dB | -12.2 dB | -18.5 dB | -14.8 dB, ss_1v08_105c |
-| Noise figure, 2.45 GHz, high range | at most 4.5 dB | 2.13 dB | 1.95 dB | 2.50 dB, ff_1v08_105c |
-| Settling after a gsel edge, 0.5 dB | at most 50 ns | 3.9 ns | 4.0 ns | 4.1 ns, tt_1v08_m40c |
-| Least Rollett K, high / low range | above 1 | 11.8 / 180 | 10.3 / 67.7 | 10.1, ss_1v08_m40c / 67.5, tt_1v32_105c |
-| Largest abs(delta), high / low range | below 1 | 0.984 / 0.985 | 0.988 / 0.987 | 0.990, ss_1v32_m40c / 0.989, ss_1v32_105c |
-| Supply current, high range | at most 9 mA | 7.47 mA | 7.47 mA | 7.71 mA, ff_1v32_105c (typical only binds) |
-| Input 1 dB compression, low range (stretch) | at least -18 dBm | -8.2 dBm | -7.9 dBm | -10.2 dBm, ss_bcs_1v08_105c |
+| Figure | Specification | Typical, schematic | Typical, extracted | Typical, model | Worst over the grid, extracted |
+|---|---|---|---|---|---|
+| High-range gain, 2.45 GHz, .ac | at least 15 dB | 26.8 dB | 26.7 dB | 26.6 dB | 24.5 dB, ss_1v08_105c |
+| High-range gain, function bench from power-up | at least 15 dB | 26.7 dB | 26.5 dB | - | 24.0 dB, ss_1v08_105c |
+| Gain step, 2.40 to 2.50 GHz | 12 +/- 2 dB | 11.65 to 12.26 dB | 11.71 to 12.10 dB | 11.89 dB at 2.45 GHz | 11.52 dB, ss_1v08_105c, and 12.39 dB, ff_1v08_m40c |
+| Sdd11, 2.40 to 2.50 GHz, high range | at most -9 dB | -12.5 dB | -18.7 dB | - | -15.0 dB, ss_1v08_105c |
+| Sdd11, 2.40 to 2.50 GHz, low range | at most -9 dB | -12.2 dB | -18.5 dB | - | -14.8 dB, ss_1v08_105c |
+| Noise figure, 2.45 GHz, high range | at most 4.5 dB | 2.13 dB | 1.95 dB | - | 2.50 dB, ff_1v08_105c |
+| Settling after a gsel edge, 0.5 dB | at most 50 ns | 3.9 ns | 4.0 ns | - | 4.1 ns, tt_1v08_m40c |
+| Least Rollett K, high / low range | above 1 | 11.8 / 180 | 10.3 / 67.7 | - | 10.1, ss_1v08_m40c / 67.5, tt_1v32_105c |
+| Largest abs(delta), high / low range | below 1 | 0.984 / 0.985 | 0.988 / 0.987 | - | 0.990, ss_1v32_m40c / 0.989, ss_1v32_105c |
+| Supply current, high range | at most 9 mA | 7.47 mA | 7.47 mA | - | 7.71 mA, ff_1v32_105c (typical only binds) |
+| Input 1 dB compression, low range (stretch) | at least -18 dBm | -8.2 dBm | -7.9 dBm | - | -10.2 dBm, ss_bcs_1v08_105c |
+| Model minus transistors, high-range gain, 2.45 GHz | at most 1 dB | - | - | 0.048 dB | 0.048 dB, typ (four sign-off corners) |
+| Input third-order intercept, high range (stretch) | at least -10 dBm | - | -0.8 dBm (make iip3) | +2.0 dBm | +0.7 dBm, slow_hot (model, four sign-off corners) |
+| Input third-order intercept, low range | none | - | +1.5 dBm (make iip3) | +3.4 dBm | - |
 
 Twenty fixed-seed mismatch samples at typ with the extracted core keep the
 high-range gain between 26.38 and 26.87 dB, the step between 11.63 and
@@ -91,6 +98,11 @@ the project's own read as follows.
 | Level-shift loop phase margin | at least 45 deg | 107 deg | 99 deg, ff_1v32_105c |
 | Common-mode ringing 50 ns after a kick | at most -40 dB | -82.3 dB | -80.9 dB, ff_1v32_m40c |
 | Recovery after a +10 dBm, 50 ns overload | at most 300 ns | 70 ns | 82 ns, ss_1v32_105c |
+| Model's high-range gain, 2.45 GHz | at least 15 dB | 26.63 dB | 24.45 dB, slow_hot (four sign-off corners) |
+| Model minus transistors, low-range gain | at most 1 dB | 0.051 dB | 0.051 dB, typ (four sign-off corners) |
+| Model minus transistors, step | at most 0.5 dB | 0.003 dB | 0.011 dB, slow_hot (four sign-off corners) |
+| Least Re of the model's common-mode input impedance, 1 to 100 GHz | at least 0 ohm | 3.00 ohm | 2.97 ohm, slow_cold (four sign-off corners) |
+| Model's tone gain after power-up against its .ac gain | at most 0.2 dB | 0.010 dB | 0.034 dB, slow_hot (four sign-off corners) |
 
 At 1.08 V and -40 or 105 C on ss the level-shift loop's gain stays below
 one, and the bench reads 180 deg. The least headroom, 0.109 V, falls on the
@@ -174,6 +186,7 @@ The other targets are listed below.
 | make rules | the project's own LU.b and wide-line spacing checks on the drawn core |
 | make m1y | Y-parameters of one M1 in four netlist forms |
 | make png | doc/lna_core_layout.png from the GDS |
+| make model | block runs, fit and compile of the behavioural model at typ, and its gain against the transistors' |
 | make iip3 | two-tone IIP3 of both ranges on the model at the four corners and on the transistors at typ, with P1dB beside it, in doc/linearity.rst and build/iip3/iip3.json |
 | make datasheet | doc/datasheet.rst and its plots, from the latest sign-off run, grid, extraction and two-tone record |
 | make clean | removes build/ |
@@ -199,7 +212,10 @@ drawn core, so `signoff run` and `make pex` simulate the extracted core.
 
 ## 5. Bench surroundings
 
-Every bench uses the surroundings in benches/common.spice, listed below.
+Every bench uses the surroundings in benches/board.spice, listed below.
+The plain decks include it through benches/common.spice after the top
+cell, and the command benches (model, iip3) include it after the IP they
+simulate, on transistors or on the model.
 
 | Item | Value |
 |---|---|
@@ -229,8 +245,8 @@ The project needs the tools below, all installed on the machine.
 | xschem | netlists of the cells |
 | KLayout | the core layout from the PDK's PCells, and its picture |
 | Magic and Netgen | extraction and LVS, run by signoff |
-| Python 3 with numpy, scipy, scikit-rf, klayout, pytest | the measurement package lagstep_lna, the layout rule script and the tests |
-| OpenVAF | the behavioural model, once it is built |
+| Python 3 with numpy, scipy, scikit-rf, klayout, matplotlib, pytest | the measurement package lagstep_lna, the model's fit, the datasheet, the layout rule script and the tests |
+| OpenVAF | the behavioural model, compiled at each corner by the model and iip3 benches |
 | signoff | the project's sign-off |
 
 `signoff run` decides. Its last line is the verdict, and only SIGNOFF PASS is
@@ -240,6 +256,10 @@ pending list.
 ## 7. Pending
 
 signoff/pending lists every row not yet met and every part not yet built,
-and CI prints it. At present it holds the model agreement row and the
-model itself, the IIP3 bench, the datasheet, and the planted fault that
-must move a figure of the model.
+and CI prints it. Every row of the specification is built and met. The
+list holds three open findings of the review of the behavioural model
+(doc/design_review.rst, section 4): the model's IIP3 reads 2.8 dB (high
+range) and 1.9 dB (low range) above the transistors' at typ because M1 has
+no vds terms, M1's polynomial is used past its fitted range above -10 dBm,
+and the model's range lag settles 1.4 to 1.9 times slower than the
+transistors after a gsel edge.
