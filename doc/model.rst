@@ -222,7 +222,7 @@ low range, where it compresses 0.7 dB less.
   used well outside its fit, and the polynomial turns over at -0.18 V.
 - M1 is a function of vgs alone, without the vds terms of the transistor.
   Its third-order products are therefore too small, and the model's IIP3
-  at typ reads 2.8 dB above the transistors' in the high range and 1.9 dB
+  at typ reads 2.9 dB above the transistors' in the high range and 1.9 dB
   in the low range (doc/linearity.rst).
 - The range lag is one pole of 1.3 ns, worked out from the settling of the
   edge to the high range. The model settles in 4.7 ns after an edge to the

@@ -258,7 +258,7 @@ pending list.
 signoff/pending lists every row not yet met and every part not yet built,
 and CI prints it. Every row of the specification is built and met. The
 list holds three open findings of the review of the behavioural model
-(doc/design_review.rst, section 4): the model's IIP3 reads 2.8 dB (high
+(doc/design_review.rst, section 4): the model's IIP3 reads 2.9 dB (high
 range) and 1.9 dB (low range) above the transistors' at typ because M1 has
 no vds terms, M1's polynomial is used past its fitted range above -10 dBm,
 and the model's range lag settles 1.4 to 1.9 times slower than the
