@@ -842,8 +842,8 @@ def section_linearity(run, iip3, plot_name):
     lines += [""]
     difference = {mode: iip3["model"]["typ"][mode] - iip3["transistors"][mode] for mode in RANGES}
     lines += paragraph(
-        f"At typ the model reads {figure_text(difference['high'], 2)} dB against the transistors in "
-        f"the high range and {figure_text(difference['low'], 2)} dB in the low range. "
+        f"At typ the model's IIP3 minus the transistors' is {figure_text(difference['high'], 2)} dB "
+        f"in the high range and {figure_text(difference['low'], 2)} dB in the low range. "
         "doc/linearity.rst gives the measurement in full.")
     lines += figure_block(plot_name,
                           f"Fundamental and IM3 output against input level at typ, both ranges, "
@@ -977,8 +977,8 @@ def read_pending(path):
 
 def section_not_run(run, pending):
     lines = heading(13, "Items not run")
-    lines += paragraph("The items below have no figure in this datasheet, each for the reason "
-                       "given.")
+    lines += paragraph("The items below are open or were not run in the sign-off runs, each for "
+                       "the reason given.")
     lines += [""]
     body = []
     for entry in run.entries:
@@ -989,7 +989,8 @@ def section_not_run(run, pending):
         body.append([f"check {check}", f"not run in {SIGNOFF}"])
     for key, reason in pending:
         body.append([key, reason])
-    body.append(["P1dB, high range", "the p1db bench runs the low range alone"])
+    body.append(["P1dB, high range", f"the sign-off runs give the low range alone; {IIP3} gives "
+                 "both ranges at the four corners in doc/linearity.rst"])
     body.append(["Noise figure, low range", "the noise bench runs the high range in the sign-off runs"])
     body.append(["IIP3 on the transistors at corners other than typ",
                  f"{IIP3} runs the transistors at typ alone"])
