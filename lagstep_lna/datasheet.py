@@ -15,7 +15,7 @@ import numpy as np
 
 from . import noise, sparams
 from .corners import load_config, netlists, read_run, row_labels
-from .tables import MeasureError, read_vectors
+from .tables import MeasureError, read_vectors, spice_number
 
 COMMAND = "make datasheet"
 CONFIG = "signoff/lna.toml"
@@ -360,14 +360,6 @@ def grid_worst(grid, row, unit=""):
 # ----------------------------------------------------------------------------
 # Extracted capacitance and area
 # ----------------------------------------------------------------------------
-def spice_number(text):
-    scale = {"f": 1e-15, "p": 1e-12, "n": 1e-9, "u": 1e-6, "m": 1e-3, "k": 1e3, "meg": 1e6}
-    match = re.fullmatch(r"([-+0-9.eE]+)(meg|[fpnumk])?", text.strip().lower())
-    if not match:
-        raise MeasureError(f"not a number: {text!r}")
-    return float(match.group(1)) * scale.get(match.group(2), 1.0)
-
-
 def read_capacitors(path, cell="lna_core"):
     """Wiring capacitors (fF) and MIM capacitors (w, l in um) of an extracted cell."""
     text = need(path).read_text()

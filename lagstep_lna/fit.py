@@ -5,7 +5,7 @@ from pathlib import Path
 
 import numpy as np
 
-from .tables import MeasureError, read_table, read_vectors
+from .tables import MeasureError, read_table, read_vectors, spice_number
 
 F0 = 2.45e9
 OMEGA = 2 * np.pi * F0
@@ -64,16 +64,25 @@ def at_frequency(path, count, frequency=F0):
 # ----------------------------------------------------------------------------
 # Network fits
 # ----------------------------------------------------------------------------
+def reactive_terms(omega, reactive):
+    """a and b of reactive = a*omega - b/omega, least squares.
+
+    Both columns are scaled about the band centre, because in plain units
+    they lie about 20 decades apart and the solve returned wrong signs.
+    """
+    centre = np.sqrt(omega.min() * omega.max())
+    basis = np.column_stack([omega / centre, -centre / omega])
+    (first, second), *_ = np.linalg.lstsq(basis, reactive, rcond=None)
+    return first / centre, second * centre
+
+
 def parallel_rlc(frequency, impedance):
     """R, L and C of a parallel RLC, least squares on its admittance."""
     frequency = np.asarray(frequency, float)
     admittance = 1 / np.asarray(impedance, complex)
     omega = 2 * np.pi * frequency
     conductance = np.mean(admittance.real)
-    centre = np.sqrt(omega.min() * omega.max())
-    basis = np.column_stack([omega / centre, -centre / omega])
-    (susceptance, reactive), *_ = np.linalg.lstsq(basis, admittance.imag, rcond=None)
-    capacitance, inverse_inductance = susceptance / centre, reactive * centre
+    capacitance, inverse_inductance = reactive_terms(omega, admittance.imag)
     if conductance <= 0 or capacitance <= 0 or inverse_inductance <= 0:
         raise MeasureError("impedance is not a parallel RLC")
     return 1 / conductance, 1 / inverse_inductance, capacitance
@@ -85,10 +94,7 @@ def series_rlc(frequency, impedance):
     impedance = np.asarray(impedance, complex)
     omega = 2 * np.pi * frequency
     resistance = np.mean(impedance.real)
-    centre = np.sqrt(omega.min() * omega.max())
-    basis = np.column_stack([omega / centre, -centre / omega])
-    (reactance, elastic), *_ = np.linalg.lstsq(basis, impedance.imag, rcond=None)
-    inductance, elastance = reactance / centre, elastic * centre
+    inductance, elastance = reactive_terms(omega, impedance.imag)
     if resistance < 0 or elastance <= 0:
         raise MeasureError("impedance is not a series RLC")
     return resistance, inductance, 1 / elastance
@@ -415,7 +421,7 @@ def fit_output(folder, mode):
     # makes from gm2 and gm3, so the limit is fitted to the rest alone.
     amplitudes, smallest, outputs, drains = [], [], [], []
     for path in folder.glob("tone_*.txt"):
-        amplitudes.append(spice_number(path.stem.split("_", 1)[1], path))
+        amplitudes.append(step_amplitude(path))
         time, (signal, cascode, drain) = read_vectors(path, 3)
         outputs.append(fundamental(time, signal) / 2)
         smallest.append(abs(y_oc.real) * fundamental(time, cascode) / 2)
@@ -437,11 +443,9 @@ def fit_output(folder, mode):
     return parameters
 
 
-def spice_number(text, path):
-    scale = {"f": 1e-15, "p": 1e-12, "n": 1e-9, "u": 1e-6, "m": 1e-3}
+def step_amplitude(path):
+    """Gate amplitude of a stepped tone, from its file name (tone_35m.txt)."""
     try:
-        if text and text[-1] in scale:
-            return float(text[:-1]) * scale[text[-1]]
-        return float(text)
-    except ValueError:
+        return spice_number(path.stem.split("_", 1)[1])
+    except (IndexError, MeasureError):
         raise MeasureError(f"{path}: no amplitude in the name") from None

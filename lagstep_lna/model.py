@@ -1,7 +1,6 @@
 # ============================================================================
 # model.py  block runs, fit and check of the behavioural model
 # ============================================================================
-import os
 import subprocess
 import sys
 from concurrent.futures import ThreadPoolExecutor
@@ -234,8 +233,6 @@ def prepare(surroundings, folder, alongside=None):
     no more than two ngspice runs are ever under way. Its result is kept as
     the alongside attribute of what is returned.
     """
-    # The kit's .spiceinit names its models through PDK.
-    os.environ["PDK"] = "ihp-sg13g2"
     folder = Path(folder)
     core = Core(surroundings)
     with ThreadPoolExecutor(max_workers=2) as executor:

@@ -5,23 +5,14 @@ import re
 from dataclasses import dataclass
 
 from .spice import SimulationError
-
-VALUE = re.compile(r"^([-+]?[\d.]+(?:e[-+]?\d+)?)\s*([a-z]*)$", re.IGNORECASE)
-PREFIXES = {"": 1.0, "f": 1e-15, "p": 1e-12, "n": 1e-9, "u": 1e-6, "m": 1e-3,
-            "k": 1e3, "meg": 1e6, "g": 1e9}
-
+from .tables import MeasureError, spice_number
 
 def number(text):
     """A SPICE number such as 2.5f, 1.6n or 1e-15."""
-    match = VALUE.match(text.strip())
-    if not match:
-        raise SimulationError(f"not a number: {text}")
-    mantissa, suffix = match.groups()
-    suffix = suffix.lower()
-    for prefix in ("meg", "f", "p", "n", "u", "m", "k", "g", ""):
-        if suffix.startswith(prefix):
-            return float(mantissa) * PREFIXES[prefix]
-    raise SimulationError(f"not a number: {text}")
+    try:
+        return spice_number(text)
+    except MeasureError as error:
+        raise SimulationError(str(error)) from None
 
 
 @dataclass

@@ -2,6 +2,7 @@
 # tables.py  reader for ngspice wrdata tables
 # ============================================================================
 import math
+import re
 from pathlib import Path
 
 import numpy as np
@@ -9,6 +10,28 @@ import numpy as np
 
 class MeasureError(Exception):
     """An input that cannot give a figure."""
+
+
+SPICE_NUMBER = re.compile(r"^([-+]?[\d.]+(?:e[-+]?\d+)?)\s*([a-z]*)$", re.IGNORECASE)
+SPICE_PREFIXES = (("meg", 1e6), ("f", 1e-15), ("p", 1e-12), ("n", 1e-9), ("u", 1e-6),
+                  ("m", 1e-3), ("k", 1e3), ("g", 1e9))
+
+
+def spice_number(text):
+    """A SPICE number such as 2.5f, 1.6n, 2meg or 1e-15."""
+    match = SPICE_NUMBER.match(str(text).strip())
+    if not match:
+        raise MeasureError(f"not a number: {text!r}")
+    mantissa, suffix = match.groups()
+    try:
+        value = float(mantissa)
+    except ValueError:
+        raise MeasureError(f"not a number: {text!r}") from None
+    suffix = suffix.lower()
+    for prefix, scale in SPICE_PREFIXES:
+        if suffix.startswith(prefix):
+            return value * scale
+    return value
 
 
 def read_table(path, columns):

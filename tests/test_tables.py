@@ -109,3 +109,15 @@ def test_noise_sweep_off_the_point_fails(tmp_path):
     result = run_bench("noise", tmp_path)
     assert result.returncode != 0
     assert "noise_sweep.txt differs" in result.stderr
+
+
+def test_spice_numbers():
+    from lagstep_lna.tables import spice_number
+    assert spice_number("90f") == pytest.approx(90e-15)
+    assert spice_number("9.85n") == pytest.approx(9.85e-9)
+    assert spice_number("2meg") == pytest.approx(2e6)
+    assert spice_number("2m") == pytest.approx(2e-3)
+    assert spice_number("0.2") == pytest.approx(0.2)
+    for text in ("wide", ".", ""):
+        with pytest.raises(MeasureError, match="not a number"):
+            spice_number(text)
