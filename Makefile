@@ -251,3 +251,18 @@ $(IIP3)/p1db_%.log: FORCE
 	@rm -rf $(IIP3)/p1db_$* && mkdir -p $(IIP3)
 	-signoff sim signoff/lna.toml p1db --corner $(subst _$(lastword $(subst _, ,$*)),,$*) \
 	  --samples 0 --at gsel=$(GSEL_$(lastword $(subst _, ,$*))) --out $(IIP3)/p1db_$* > $@ 2>&1
+
+# ----------------------------------------------------------------------------
+# Wiring resistance of the drawn core
+# ----------------------------------------------------------------------------
+# Magic's resistance extraction through a copy of the configuration with
+# parasitics = "rc", then each RF port's resistance to its devices.
+.PHONY: wiring
+
+wiring: $(GDS)/lna_core.gds $(NETLIST)/lna_core.spice $(VENV)/ready
+	@mkdir -p $(PEX)
+	grep -v '^extracted\|^parasitics' signoff/lna_core.toml | \
+	  sed 's/^layout    = "build\/gds\/{cell}.gds"/&\nparasitics = "rc"/' > $(PEX)/magic_rc.toml
+	signoff extract $(PEX)/magic_rc.toml lna_core
+	cp build/extracted/lna_core.spice $(PEX)/lna_core.magic_rc.spice
+	$(PYTHON) layout/wiring.py $(NETLIST)/lna_core.spice $(PEX)/lna_core.magic_rc.spice

@@ -1,0 +1,211 @@
+# ============================================================================
+# wiring.py  port-to-device wiring resistance of an extracted cell
+# ============================================================================
+# Usage: python layout/wiring.py SCHEMATIC MAGIC_RC_NETLIST [--cell lna_core]
+"""Effective wiring resistance from each RF port to the devices on its net.
+
+Magic's resistance extraction splits a net into pieces named NET and
+NET__*, joined by resistors, and lands every finger on a piece of its own.
+The resistance of a port to a device is taken with all of that device's
+terminals on the net joined, which is the series resistance the device's
+summed current sees.
+"""
+import argparse
+import re
+import sys
+from collections import defaultdict
+
+import numpy as np
+
+PAIRS = [("outp", "outn"), ("casp", "casn"), ("drp", "drn"), ("srcp", "srcn")]
+MOS_MODELS = ("sg13_lv_nmos", "sg13_lv_pmos")
+OHMS = {"": 1.0, "m": 1e-3, "k": 1e3, "meg": 1e6}
+
+
+def base(node):
+    return node.split("__", 1)[0]
+
+
+def ohms(text):
+    match = re.fullmatch(r"([-+0-9.eE]+)(meg|[mk])?", text.strip().lower())
+    if not match:
+        raise ValueError(f"not a resistance: {text!r}")
+    return float(match.group(1)) * OHMS[match.group(2) or ""]
+
+
+def cards(path, cell):
+    """Cards of the subcircuit cell, continuations joined."""
+    lines, inside, found = [], False, False
+    for raw in open(path).read().splitlines():
+        if raw.startswith("+") and lines:
+            lines[-1] += " " + raw[1:]
+            continue
+        words = raw.split()
+        if words[:2] == [".subckt", cell]:
+            inside = found = True
+        elif inside and words[:1] == [".ends"]:
+            inside = False
+        elif inside and words:
+            lines.append(raw)
+    if not found:
+        raise ValueError(f"{path}: no subcircuit {cell}")
+    return lines
+
+
+def instances(lines):
+    """Name, nodes and model of each X card."""
+    for card in lines:
+        words = card.split()
+        if words[0].upper().startswith("X"):
+            positional = [word for word in words[1:] if "=" not in word]
+            yield words[0], positional[:-1], positional[-1]
+
+
+def signature(model, nets):
+    """Key under which a finger and its schematic device agree."""
+    if model in MOS_MODELS:
+        drain, gate, source, bulk = nets
+        return model, gate, frozenset((drain, source)), bulk
+    return (model, *nets)
+
+
+def schematic_devices(path, cell):
+    devices = {}
+    for name, nodes, model in instances(cards(path, cell)):
+        devices[signature(model, nodes)] = (name, nodes)
+    return devices
+
+
+def network(lines):
+    """Resistors as (node, node, ohms)."""
+    resistors = []
+    for card in lines:
+        words = card.split()
+        if words[0].upper().startswith("R"):
+            resistors.append((words[1], words[2], ohms(words[3])))
+    return resistors
+
+
+def terminals(lines, devices):
+    """Nodes of every schematic device's terminals, by net.
+
+    A finger's drain and source swap from finger to finger, so a MOS
+    terminal is named by its position in the schematic device.
+    """
+    found = defaultdict(set)
+    for name, nodes, model in instances(lines):
+        nets = [base(node) for node in nodes]
+        device = devices.get(signature(model, nets))
+        if device is None:
+            continue
+        schematic_nets = device[1]
+        for index, node in enumerate(nodes):
+            position = index
+            if model in MOS_MODELS and index in (0, 2):
+                position = 0 if nets[index] == schematic_nets[0] else 2
+            found[(nets[index], device[0], position)].add(node)
+    return found
+
+
+def resistance(resistors, source, sinks):
+    """Resistance from the node set source to the node set sinks, each joined."""
+    source, sinks = set(source), set(sinks)
+    if source & sinks:
+        return 0.0
+    nodes = sorted({a for a, _, _ in resistors} | {b for _, b, _ in resistors} | source | sinks)
+    merged = {node: ("source" if node in source else "sink" if node in sinks else node) for node in nodes}
+    names = sorted(set(merged.values()) - {"sink"})
+    index = {name: k for k, name in enumerate(names)}
+    laplacian = np.zeros((len(names), len(names)))
+    for a, b, value in resistors:
+        a, b = merged[a], merged[b]
+        if a == b:
+            continue
+        conductance = 1.0 / value
+        for node in (a, b):
+            if node != "sink":
+                laplacian[index[node], index[node]] += conductance
+        if a != "sink" and b != "sink":
+            laplacian[index[a], index[b]] -= conductance
+            laplacian[index[b], index[a]] -= conductance
+
+    # only the pieces that reach the sinks
+    reach = {"sink"}
+    grew = True
+    while grew:
+        grew = False
+        for a, b, _ in resistors:
+            a, b = merged[a], merged[b]
+            if (a in reach) != (b in reach):
+                reach |= {a, b}
+                grew = True
+    if "source" not in reach:
+        raise ValueError(f"no resistor path from {sorted(source)[0]} to {sorted(sinks)[0]}")
+    keep = [index[name] for name in names if name in reach]
+    reduced = laplacian[np.ix_(keep, keep)]
+    current = np.zeros(len(keep))
+    current[keep.index(index["source"])] = 1.0
+    return float(np.linalg.solve(reduced, current)[keep.index(index["source"])])
+
+
+def table(schematic, extracted, cell):
+    """Rows of (net, device, terminal, ohms) for every RF port net."""
+    devices = schematic_devices(schematic, cell)
+    lines = cards(extracted, cell)
+    resistors = network(lines)
+    found = terminals(lines, devices)
+    rows = []
+    for net in [net for pair in PAIRS for net in pair]:
+        on_net = {key: nodes for key, nodes in found.items() if key[0] == net}
+        if not on_net:
+            raise ValueError(f"no device terminal on {net}")
+        for (_, device, position), nodes in sorted(on_net.items()):
+            rows.append((net, device, position, resistance(resistors, {net}, nodes)))
+        every = set().union(*on_net.values())
+        rows.append((net, "all", -1, resistance(resistors, {net}, every)))
+
+    # tank return, bottom plate to bottom plate and each to vss
+    plates = {device: nodes for (net, device, position), nodes in found.items()
+              if net == "vss" and device.startswith("XCT") and position == 1}
+    if len(plates) != 2:
+        raise ValueError(f"expected two tank bottom plates on vss, found {sorted(plates)}")
+    first, second = sorted(plates)
+    rows.append(("vss", f"{first}-{second}", 1, resistance(resistors, plates[first], plates[second])))
+    for device in (first, second):
+        rows.append(("vss", device, 1, resistance(resistors, {"vss"}, plates[device])))
+    return rows
+
+
+def main(argv=None):
+    parser = argparse.ArgumentParser(description=__doc__)
+    parser.add_argument("schematic")
+    parser.add_argument("extracted")
+    parser.add_argument("--cell", default="lna_core")
+    args = parser.parse_args(argv)
+    try:
+        rows = table(args.schematic, args.extracted, args.cell)
+    except (OSError, ValueError, np.linalg.LinAlgError) as error:
+        print(f"wiring.py: {error}", file=sys.stderr)
+        return 1
+
+    terminal = {0: "d", 1: "g", 2: "s", 3: "b", -1: "all"}
+    print(f"{'net':<6} {'device':<12} {'terminal':<8} {'ohm':>8}")
+    for net, device, position, value in rows:
+        name = "plate" if device.startswith(("XCT", "XCIN", "XCN")) else terminal[position]
+        print(f"{net:<6} {device:<12} {name:<8} {value:8.3f}")
+
+    # halves
+    by_key = {(net, device[:-1] if device[-1] in "PN" else device): value
+              for net, device, _, value in rows}
+    print()
+    for positive, negative in PAIRS:
+        for (net, device), value in sorted(by_key.items()):
+            if net == positive:
+                other = by_key.get((negative, device))
+                if other is not None:
+                    print(f"{positive + '/' + negative:<10} {device:<6} difference {abs(value - other):6.3f} ohm")
+    return 0
+
+
+if __name__ == "__main__":
+    sys.exit(main())

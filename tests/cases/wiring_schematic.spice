@@ -1,0 +1,11 @@
+* ============================================================================
+* wiring_schematic.spice  two-device cell for the wiring resistance tests
+* ============================================================================
+.subckt cell outp outn srcp srcn drp drn casp casn vss
+XMP drp g srcp vss sg13_lv_nmos w=8u l=0.13u ng=2
+XMN drn g srcn vss sg13_lv_nmos w=8u l=0.13u ng=2
+XCTP outp vss cap_cmim w=10e-6 l=10e-6
+XCTN outn vss cap_cmim w=10e-6 l=10e-6
+XMCP outp g casp vss sg13_lv_nmos w=4u l=0.26u ng=1
+XMCN outn g casn vss sg13_lv_nmos w=4u l=0.26u ng=1
+.ends
