@@ -4,8 +4,9 @@
 """Write the M1P forms that benches/m1_y.sp compares, and the kit's models.
 
 Each form is a subcircuit m1_<form> d g s. The drawn forms carry Magic's
-capacitance between the three terminals of M1P; its wiring to other nets
-is left out, so that only the device is compared.
+capacitance between the three terminals of M1P, less what the sign-off
+netlist leaves out at pre_layout = 1. Wiring to other nets is left out,
+so that only the device is compared.
 """
 import argparse
 import os
@@ -27,15 +28,22 @@ def forms(schematic_path, magic_path, cell="lna_core", name="XM1P"):
     fingers, capacitors = [], []
     for card in magic:
         parsed = extracted.device(card)
-        if parsed and parsed[1][1] == "gp" and set(parsed[1][::2]) == {"drp", "srcp"}:
-            fingers.append(parsed)
+        if parsed:
+            nets = [extracted.net(node) for node in parsed[1]]
+            if nets[1] == "gp" and set(nets[::2]) == {"drp", "srcp"}:
+                fingers.append((parsed[0], nets, parsed[2], parsed[3]))
         words = card.split()
-        if words and words[0].upper().startswith("C") and set(words[1:3]) <= set(TERMINALS):
-            capacitors.append(f"{words[0]} {TERMINALS[words[1]]} {TERMINALS[words[2]]} {words[3]}")
+        nets = [extracted.net(node) for node in words[1:3]]
+        if words and words[0].upper().startswith("C") and set(nets) <= set(TERMINALS):
+            capacitors.append(f"{words[0]} {TERMINALS[nets[0]]} {TERMINALS[nets[1]]} {words[3]}")
     if not fingers or not capacitors:
         raise ValueError(f"no fingers or no terminal capacitance of {name} in {magic_path}")
 
-    areas = {term: sum(extracted.value(f[3][term]) for f in fingers) for term in ("ad", "as", "pd", "ps")}
+    areas = dict.fromkeys(("ad", "as", "pd", "ps"), 0.0)
+    for _, nodes, _, finger in fingers:
+        _, oriented = extracted.orient(nodes, finger, "drp")
+        for term, text in zip(areas, oriented):
+            areas[term] += extracted.value(text)
     width = sum(extracted.value(f[3]["w"]) for f in fingers)
     merged = (f"w={width * 1e6:.6g}u l={params['l']} ng={len(fingers)} rfmode=1"
               f" ad={areas['ad'] * 1e12:.5g}p as={areas['as'] * 1e12:.5g}p"
@@ -51,10 +59,15 @@ def forms(schematic_path, magic_path, cell="lna_core", name="XM1P"):
         size = " ".join(f"{key}={finger[key]}" for key in ("w", "l", "ad", "as", "pd", "ps"))
         lines.append(f"XM{index} {mapped} 0 {model} {size} rfmode=1 pre_layout=0")
     lines += capacitors + [".ends", ""]
+
+    # the sign-off accounting: at pre_layout = 1 the model holds the gate edge
+    twice = extracted.counted_twice([("XM", ("d", "g", "s", "0"))])
     for pre_layout in (0, 1):
         lines += [f".subckt m1_merged{pre_layout} d g s",
                   f"XM d g s 0 sg13_lv_nmos {merged} pre_layout={pre_layout}"]
-        lines += capacitors + [".ends", ""]
+        lines += [card for card in capacitors
+                  if not pre_layout or frozenset(card.split()[1:3]) not in twice]
+        lines += [".ends", ""]
     return "\n".join(lines)
 
 
