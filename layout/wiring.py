@@ -6,18 +6,22 @@
 
 Magic's resistance extraction splits a net into pieces named NET and
 NET__*, joined by resistors, and lands every finger on a piece of its own.
-The resistance of a port to a device is taken with all of that device's
-terminals on the net joined, which is the series resistance the device's
-summed current sees.
+The resistance of a port to a device is given twice. Joined takes all of
+that device's terminals on the net as one node, as the merged device of
+the sign-off netlist is tied. Shared lets every finger carry an equal part
+of the current. The series resistance that the device's summed current
+sees lies between the two.
 """
 import argparse
 import re
 import sys
-from collections import defaultdict
+from collections import Counter, defaultdict
 
 import numpy as np
 
 PAIRS = [("outp", "outn"), ("casp", "casn"), ("drp", "drn"), ("srcp", "srcn")]
+GATES = [("gp", "gn")]
+FEED = "XCIN"      # the gate nets are measured from this capacitor's top plate
 MOS_MODELS = ("sg13_lv_nmos", "sg13_lv_pmos")
 OHMS = {"": 1.0, "m": 1e-3, "k": 1e3, "meg": 1e6}
 
@@ -92,7 +96,7 @@ def terminals(lines, devices):
     A finger's drain and source swap from finger to finger, so a MOS
     terminal is named by its position in the schematic device.
     """
-    found = defaultdict(set)
+    found = defaultdict(Counter)
     for name, nodes, model in instances(lines):
         nets = [base(node) for node in nodes]
         device = devices.get(signature(model, nets))
@@ -103,7 +107,7 @@ def terminals(lines, devices):
             position = index
             if model in MOS_MODELS and index in (0, 2):
                 position = 0 if nets[index] == schematic_nets[0] else 2
-            found[(nets[index], device[0], position)].add(node)
+            found[(nets[index], device[0], position)][node] += 1
     return found
 
 
@@ -148,8 +152,56 @@ def resistance(resistors, source, sinks):
     return float(np.linalg.solve(reduced, current)[keep.index(index["source"])])
 
 
+def shared(resistors, source, weights):
+    """Resistance that a current split over pieces in the given weights sees.
+
+    Each finger of a device carries an equal share, so its pieces are
+    weighted by the fingers landing on them. The result is the dissipated
+    power over the total current squared, which is never below the
+    resistance to the same pieces joined.
+    """
+    source = set(source)
+    total = float(sum(weights.values()))
+    if total <= 0:
+        raise ValueError("no current to share")
+    nodes = sorted({a for a, _, _ in resistors} | {b for _, b, _ in resistors} | set(weights))
+    names = [node for node in nodes if node not in source]
+    index = {name: k for k, name in enumerate(names)}
+    laplacian = np.zeros((len(names), len(names)))
+    for a, b, value in resistors:
+        if (a in source and b in source) or a == b:
+            continue
+        conductance = 1.0 / value
+        for node in (a, b):
+            if node not in source:
+                laplacian[index[node], index[node]] += conductance
+        if a not in source and b not in source:
+            laplacian[index[a], index[b]] -= conductance
+            laplacian[index[b], index[a]] -= conductance
+
+    # only the pieces that reach the source
+    reach = set(source)
+    grew = True
+    while grew:
+        grew = False
+        for a, b, _ in resistors:
+            if (a in reach) != (b in reach):
+                reach |= {a, b}
+                grew = True
+    if not set(weights) <= reach:
+        missing = sorted(set(weights) - reach)[0]
+        raise ValueError(f"no resistor path from {sorted(source)[0]} to {missing}")
+    keep = [index[name] for name in names if name in reach]
+    current = np.zeros(len(names))
+    for node, weight in weights.items():
+        if node not in source:
+            current[index[node]] = weight / total
+    voltage = np.linalg.solve(laplacian[np.ix_(keep, keep)], current[keep])
+    return float(current[keep] @ voltage)
+
+
 def table(schematic, extracted, cell):
-    """Rows of (net, device, terminal, ohms) for every RF port net."""
+    """Rows of (net, device, terminal, ohms joined, ohms shared) for every RF port net."""
     devices = schematic_devices(schematic, cell)
     lines = cards(extracted, cell)
     resistors = network(lines)
@@ -160,9 +212,24 @@ def table(schematic, extracted, cell):
         if not on_net:
             raise ValueError(f"no device terminal on {net}")
         for (_, device, position), nodes in sorted(on_net.items()):
-            rows.append((net, device, position, resistance(resistors, {net}, nodes)))
+            rows.append((net, device, position, resistance(resistors, {net}, nodes),
+                         shared(resistors, {net}, nodes)))
         every = set().union(*on_net.values())
-        rows.append((net, "all", -1, resistance(resistors, {net}, every)))
+        rows.append((net, "all", -1, resistance(resistors, {net}, every), None))
+
+    # gate lines, from the input capacitor's top plate
+    for net in [net for pair in GATES for net in pair]:
+        feeds = [nodes for (on, device, position), nodes in found.items()
+                 if on == net and device.startswith(FEED) and position == 0]
+        if len(feeds) != 1:
+            raise ValueError(f"expected one {FEED} top plate on {net}, found {len(feeds)}")
+        gates = {key: nodes for key, nodes in found.items()
+                 if key[0] == net and key[2] == 1 and not key[1].startswith(FEED)}
+        if not gates:
+            raise ValueError(f"no gate on {net}")
+        for (_, device, position), nodes in sorted(gates.items()):
+            rows.append((net, device, position, resistance(resistors, feeds[0], nodes),
+                         shared(resistors, feeds[0], nodes)))
 
     # tank return, bottom plate to bottom plate and each to vss
     plates = {device: nodes for (net, device, position), nodes in found.items()
@@ -170,9 +237,11 @@ def table(schematic, extracted, cell):
     if len(plates) != 2:
         raise ValueError(f"expected two tank bottom plates on vss, found {sorted(plates)}")
     first, second = sorted(plates)
-    rows.append(("vss", f"{first}-{second}", 1, resistance(resistors, plates[first], plates[second])))
+    rows.append(("vss", f"{first}-{second}", 1,
+                 resistance(resistors, plates[first], plates[second]), None))
     for device in (first, second):
-        rows.append(("vss", device, 1, resistance(resistors, {"vss"}, plates[device])))
+        rows.append(("vss", device, 1, resistance(resistors, {"vss"}, plates[device]),
+                     shared(resistors, {"vss"}, plates[device])))
     return rows
 
 
@@ -189,16 +258,17 @@ def main(argv=None):
         return 1
 
     terminal = {0: "d", 1: "g", 2: "s", 3: "b", -1: "all"}
-    print(f"{'net':<6} {'device':<12} {'terminal':<8} {'ohm':>8}")
-    for net, device, position, value in rows:
+    print(f"{'net':<6} {'device':<12} {'terminal':<8} {'joined':>8} {'shared':>8}")
+    for net, device, position, value, spread in rows:
         name = "plate" if device.startswith(("XCT", "XCIN", "XCN")) else terminal[position]
-        print(f"{net:<6} {device:<12} {name:<8} {value:8.3f}")
+        spread = "-" if spread is None else f"{spread:.3f}"
+        print(f"{net:<6} {device:<12} {name:<8} {value:8.3f} {spread:>8}")
 
     # halves
     by_key = {(net, device[:-1] if device[-1] in "PN" else device): value
-              for net, device, _, value in rows}
+              for net, device, _, value, _ in rows}
     print()
-    for positive, negative in PAIRS:
+    for positive, negative in PAIRS + GATES:
         for (net, device), value in sorted(by_key.items()):
             if net == positive:
                 other = by_key.get((negative, device))

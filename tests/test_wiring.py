@@ -14,9 +14,8 @@ SCHEMATIC = CASES / "wiring_schematic.spice"
 MAGIC = CASES / "wiring_magic.spice"
 
 
-def rows():
-    return {(net, device, position): value
-            for net, device, position, value in wiring.table(SCHEMATIC, MAGIC, "cell")}
+def rows(column=3):
+    return {row[:3]: row[column] for row in wiring.table(SCHEMATIC, MAGIC, "cell")}
 
 
 def test_ladder_and_parallel_paths():
@@ -33,6 +32,31 @@ def test_halves_and_tank_return():
     assert found[("casn", "XMCN", 2)] == pytest.approx(3.2)
     assert found[("vss", "XCTN-XCTP", 1)] == pytest.approx(4.0)
     assert found[("vss", "XCTP", 1)] == pytest.approx(2.0)
+
+
+def test_gate_lines_from_the_input_capacitor():
+    found = rows()
+    assert found[("gp", "XMP", 1)] == pytest.approx(4.0)
+    assert found[("gn", "XMN", 1)] == pytest.approx(6.0)
+
+
+def test_fingers_sharing_the_current():
+    shared = rows(column=4)
+    assert shared[("srcp", "XMP", 2)] == pytest.approx(1.5)
+    assert shared[("srcn", "XMN", 2)] == pytest.approx(1.0)
+    assert shared[("outp", "all", -1)] is None
+
+
+def test_unequal_shares_in_both_orders():
+    network = [("p", "n1", 1.0), ("n1", "n2", 2.0)]
+    assert wiring.shared(network, {"p"}, {"n1": 3, "n2": 1}) == pytest.approx(1.125)
+    assert wiring.shared(network, {"p"}, {"n1": 1, "n2": 3}) == pytest.approx(2.125)
+    assert wiring.shared(network, {"p"}, {"p": 1}) == pytest.approx(0.0)
+
+
+def test_share_on_an_open_piece_fails():
+    with pytest.raises(ValueError, match="no resistor path"):
+        wiring.shared([("p", "n1", 1.0), ("n2", "n3", 1.0)], {"p"}, {"n1": 1, "n3": 1})
 
 
 def test_resistance_of_a_single_path():
