@@ -157,8 +157,9 @@ $(GDS)/lna_core.gds: layout/lna_core.py
 	@mkdir -p $(GDS)
 	$(KLAYOUT) -r layout/lna_core.py
 
-# signoff extract writes the project's netlist once lna_core.toml names one,
-# so Magic's own extraction is taken through a copy without that key.
+# Magic's rc extraction is taken through a copy of lna_core.toml without an
+# extracted key, so it stays Magic's own even if one is added. The c form
+# beside it feeds the capacitance tables and make m1y.
 PEX        := build/pex
 
 extracted: $(PEX)/lna_core.spice
@@ -166,10 +167,15 @@ extracted: $(PEX)/lna_core.spice
 $(PEX)/lna_core.spice: $(GDS)/lna_core.gds $(NETLIST)/lna_core.spice layout/extracted.py \
                        signoff/lna_core.toml $(VENV)/ready
 	@mkdir -p $(PEX)
-	grep -v '^extracted' signoff/lna_core.toml > $(PEX)/magic.toml
+	grep -v '^extracted' signoff/lna_core.toml > $(PEX)/magic_rc.toml
+	@grep -q '^parasitics *= *"rc"' $(PEX)/magic_rc.toml || \
+	  { echo "extracted: signoff/lna_core.toml does not set parasitics = \"rc\""; exit 1; }
+	signoff extract $(PEX)/magic_rc.toml lna_core
+	cp build/extracted/lna_core.spice $(PEX)/lna_core.magic_rc.spice
+	grep -v '^parasitics' $(PEX)/magic_rc.toml > $(PEX)/magic.toml
 	signoff extract $(PEX)/magic.toml lna_core
 	cp build/extracted/lna_core.spice $(PEX)/lna_core.magic.spice
-	$(PYTHON) layout/extracted.py $(NETLIST)/lna_core.spice $(PEX)/lna_core.magic.spice $@
+	$(PYTHON) layout/extracted.py $(NETLIST)/lna_core.spice $(PEX)/lna_core.magic_rc.spice $@
 
 pex: extracted netlist venv
 	@for bench in $(TYP_BENCHES); do \
@@ -255,14 +261,8 @@ $(IIP3)/p1db_%.log: FORCE
 # ----------------------------------------------------------------------------
 # Wiring resistance of the drawn core
 # ----------------------------------------------------------------------------
-# Magic's resistance extraction through a copy of the configuration with
-# parasitics = "rc", then each RF port's resistance to its devices.
+# Each RF port's resistance to its devices in Magic's rc extraction.
 .PHONY: wiring
 
-wiring: $(GDS)/lna_core.gds $(NETLIST)/lna_core.spice $(VENV)/ready
-	@mkdir -p $(PEX)
-	grep -v '^extracted\|^parasitics' signoff/lna_core.toml | \
-	  sed 's/^layout    = "build\/gds\/{cell}.gds"/&\nparasitics = "rc"/' > $(PEX)/magic_rc.toml
-	signoff extract $(PEX)/magic_rc.toml lna_core
-	cp build/extracted/lna_core.spice $(PEX)/lna_core.magic_rc.spice
+wiring: extracted
 	$(PYTHON) layout/wiring.py $(NETLIST)/lna_core.spice $(PEX)/lna_core.magic_rc.spice
