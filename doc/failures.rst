@@ -323,3 +323,38 @@ benches named.
    high-range IM3 sits 16.3 dB above the low range at -40 dBm for a 12 dB
    step, so the cascodes add a cubic term of their own. The limit now has
    a fitted cubic term (section 8.10 and the review of the model).
+
+10. Wiring resistance of the drawn core
+---------------------------------------
+
+10.1 Gain and noise lost to the RF wiring
+   The first drawn core was signed off on capacitance alone. With Magic's
+   resistance extraction the high-range gain at typ fell from 26.68 to
+   15.30 dB and the noise figure rose from 1.95 to 3.04 dB, because the
+   output, drain and source paths carried 8 to 25 ohm and each gate path
+   18 to 26 ohm. The RF wiring was redrawn on wide stacked metal, and both
+   sign-off netlists now carry the resistance.
+
+10.2 Gate-edge capacitance counted twice
+   At pre_layout = 1 the kit's model already holds the gate-edge fringe,
+   and Magic's capacitors from each gate to its own drain and source added
+   it again (Cgg 204.5 fF against 197.2 fF in make m1y). The merge drops
+   Magic's capacitors between a merged device's gate net and its own drain
+   and source nets.
+
+10.3 Junction areas split evenly between drain and source
+   Magic names a finger's drain and source in its own order, so the first
+   merge gave every device ad = as. Areas are now summed by the schematic
+   terminal that each finger's diffusion lies on.
+
+10.4 Tie at the nearest finger
+   Tying a merged device at the finger piece nearest the port always adds
+   that finger's contact, about 10 ohm, so M1's source read 17.2 ohm
+   instead of 7.6 ohm. The pieces of all fingers of a terminal are joined
+   into one node instead.
+
+10.5 Terminals on a single piece renamed
+   The first rc merge renamed a terminal that lay on one piece only (port
+   b became b__XMB_d), because only joined pieces were registered. The
+   known-answer test of the rc merge caught it, and every piece is now
+   registered.
