@@ -5,12 +5,13 @@
 * Nodes rfp and rfn are the board side of the off-chip Lg. Each bench drives
 * them from its own source or port.
 
-.param lg          = 9.85n
-.param cpad        = 90f
-.param ramp_time   = 20n
-.param gsel        = 1
-.param gsel_t1     = 1
-.param gsel_t2     = 2
+.param lg           = 9.85n
+.param lg_tolerance = 1
+.param cpad         = 90f
+.param ramp_time    = 20n
+.param gsel         = 1
+.param gsel_t1      = 1
+.param gsel_t2      = 2
 
 * ----------------------------------------------------------------------------
 * Readings after power-up
@@ -30,8 +31,10 @@
 * ----------------------------------------------------------------------------
 * Input match, off-chip Lg, bondwire and pad
 * ----------------------------------------------------------------------------
-XLgp   rfp  bwp  vss  ind_q l={lg} q=30
-XLgn   rfn  bwn  vss  ind_q l={lg} q=30
+* The part's tolerance scales both sides together, so lg stays the one
+* nominal value to retune.
+XLgp   rfp  bwp  vss  ind_q l={lg*lg_tolerance} q=30
+XLgn   rfn  bwn  vss  ind_q l={lg*lg_tolerance} q=30
 Lbwp   bwp  bwp1 1n
 Rbwp   bwp1 padp 0.2
 Lbwn   bwn  bwn1 1n
