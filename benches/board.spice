@@ -73,12 +73,14 @@ Vvss   vss 0 0
 * A PMOS mirror on its own 1.2 V supply, so iref can rise no higher than
 * that supply however the IP loads it. The 100 uA setting current starts one
 * ramp after the reference supply, which it could not otherwise follow.
+* Viref reads the current that the IP draws at iref.
 Vrefsup  ref_supply 0 dc {vreference}
 +        pwl({treference} 0 {treference+ramp_time} {vreference})
 Iset     ref_diode 0 dc 100u
 +        pwl({treference+ramp_time} 0 {treference+2*ramp_time} 100u)
 XMref    ref_diode ref_diode ref_supply ref_supply sg13_lv_pmos w=40u l=1u ng=4 m=1
-XMout    iref      ref_diode ref_supply ref_supply sg13_lv_pmos w=40u l=1u ng=4 m=1
+XMout    ref_out   ref_diode ref_supply ref_supply sg13_lv_pmos w=40u l=1u ng=4 m=1
+Viref    ref_out   iref      0
 
 * ----------------------------------------------------------------------------
 * Gain select, 1 kohm source with 100 ps edges

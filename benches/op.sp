@@ -22,7 +22,7 @@ Vemf emfp 0 dc 0
 .options method=gear reltol=1e-4
 .control
 set num_threads=1
-save i(vsup) i(vrefsup) v(outp) v(outn) v(vdd) v(xdut.casp) v(xdut.casn) v(xdut.drp) v(xdut.srcp)
+save i(vsup) i(viref) v(outp) v(outn) v(vdd) v(xdut.casp) v(xdut.casn) v(xdut.drp) v(xdut.srcp)
 +    v(xdut.vbias) v(xdut.vcas) v(xdut.steer) v(xdut.steer_b) v(xdut.xbias.cr)
 +    v(xdut.xbias.replica_source)
 +    @n.xdut.xcore.xm1p.nsg13_lv_nmos[ids] @n.xdut.xbias.xmbr.nsg13_lv_nmos[ids]
@@ -31,7 +31,9 @@ save i(vsup) i(vrefsup) v(outp) v(outn) v(vdd) v(xdut.casp) v(xdut.casn) v(xdut.
 +    @n.xdut.xcore.xm3p.nsg13_lv_nmos[vds] @n.xdut.xcore.xm3p.nsg13_lv_nmos[vdss]
 +    @n.xdut.xcore.xm4p.nsg13_lv_nmos[vds] @n.xdut.xcore.xm4p.nsg13_lv_nmos[vdss]
 tran 0.2n 3u 0 0.2n
-let supply_current = -i(vsup)
+
+* The IP's supply current counts the reference it draws at iref.
+let supply_current = -i(vsup) + i(viref)
 wrdata op.txt supply_current
 wrdata range_step.txt range_step
 
@@ -41,10 +43,10 @@ set high       = ( 1.48u 1.50u )
 set low_early  = ( 2.78u 2.80u )
 set low        = ( 2.98u 3.00u )
 
-meas tran idd_high_early avg i(vsup) from=$high_early[1] to=$high_early[2]
-meas tran idd_high avg i(vsup) from=$high[1] to=$high[2]
-meas tran idd_low_early avg i(vsup) from=$low_early[1] to=$low_early[2]
-meas tran idd_low avg i(vsup) from=$low[1] to=$low[2]
+meas tran idd_high_early avg supply_current from=$high_early[1] to=$high_early[2]
+meas tran idd_high avg supply_current from=$high[1] to=$high[2]
+meas tran idd_low_early avg supply_current from=$low_early[1] to=$low_early[2]
+meas tran idd_low avg supply_current from=$low[1] to=$low[2]
 meas tran cas_high avg v(xdut.casp) from=$high[1] to=$high[2]
 meas tran cas_low avg v(xdut.casp) from=$low[1] to=$low[2]
 meas tran casn_high avg v(xdut.casn) from=$high[1] to=$high[2]
@@ -59,7 +61,7 @@ meas tran replica_drain avg v(xdut.xbias.cr) from=$high[1] to=$high[2]
 meas tran replica_source avg v(xdut.xbias.replica_source) from=$high[1] to=$high[2]
 meas tran core_side avg @n.xdut.xcore.xm1p.nsg13_lv_nmos[ids] from=$high[1] to=$high[2]
 meas tran replica avg @n.xdut.xbias.xmbr.nsg13_lv_nmos[ids] from=$high[1] to=$high[2]
-meas tran reference_supply avg i(vrefsup) from=$high[1] to=$high[2]
+meas tran reference avg i(viref) from=$high[1] to=$high[2]
 
 * Headroom, Vds minus Vdsat of each device that is on
 let margin_m1 = @n.xdut.xcore.xm1p.nsg13_lv_nmos[vds] - @n.xdut.xcore.xm1p.nsg13_lv_nmos[vdss]
@@ -72,15 +74,15 @@ meas tran m2_high avg margin_m2 from=$high[1] to=$high[2]
 meas tran m3_low avg margin_m3 from=$low[1] to=$low[2]
 meas tran m4_high avg margin_m4 from=$high[1] to=$high[2]
 
-let idd_ma = -idd_high * 1000
-let idd_early_ma = -idd_high_early * 1000
-let idd_low_ma = -idd_low * 1000
-let idd_low_early_ma = -idd_low_early * 1000
+let idd_ma = idd_high * 1000
+let idd_early_ma = idd_high_early * 1000
+let idd_low_ma = idd_low * 1000
+let idd_low_early_ma = idd_low_early * 1000
 let idd_drift_pct = 100 * max(abs(idd_high / idd_high_early - 1), abs(idd_low / idd_low_early - 1))
 let core_side_ma = core_side * 1000
 let replica_ua = replica * 1e6
 let replica_ratio = core_side / replica
-let reference_ua = -reference_supply * 1e6 - 100
+let reference_ua = reference * 1e6
 let replica_drain_mv = (replica_drain - drain_high) * 1000
 let cas_shift_mv = (cas_high - cas_low) * 1000
 let cas_split_mv = (cas_high - casn_high) * 1000

@@ -72,7 +72,7 @@ figure with the run that made it.
 | Settling after a gsel edge, 0.5 dB | at most 50 ns | 3.9 ns | 4.0 ns | - | 4.1 ns, tt_1v08_m40c |
 | Least Rollett K, high / low range | above 1 | 11.8 / 180 | 10.3 / 67.7 | - | 10.1, ss_1v08_m40c / 67.5, tt_1v32_105c |
 | Largest abs(delta), high / low range | below 1 | 0.984 / 0.985 | 0.988 / 0.987 | - | 0.990, ss_1v32_m40c / 0.989, ss_1v32_105c |
-| Supply current, high range | at most 9 mA | 7.47 mA | 7.47 mA | - | 7.71 mA, ff_1v32_105c (typical only binds) |
+| Supply current, reference included, high range | at most 9 mA | 7.57 mA | 7.57 mA | - | 7.71 mA without the reference, ff_1v32_105c (typical only binds) |
 | Input 1 dB compression, low range (stretch) | at least -18 dBm | -8.2 dBm | -7.9 dBm | - | -10.2 dBm, ss_bcs_1v08_105c |
 | Model minus transistors, high-range gain, 2.45 GHz | at most 1 dB | - | - | 0.048 dB | 0.048 dB, typ (four sign-off corners) |
 | Input third-order intercept, high range (stretch) | at least -10 dBm | - | -0.8 dBm (make iip3) | +2.0 dBm | +0.7 dBm, slow_hot (model, four sign-off corners) |
@@ -103,6 +103,12 @@ the project's own read as follows.
 | Model minus transistors, step | at most 0.5 dB | 0.003 dB | 0.011 dB, slow_hot (four sign-off corners) |
 | Least Re of the model's common-mode input impedance, 1 to 100 GHz | at least 0 ohm | 3.00 ohm | 2.97 ohm, slow_cold (four sign-off corners) |
 | Model's tone gain after power-up against its .ac gain | at most 0.2 dB | 0.010 dB | 0.034 dB, slow_hot (four sign-off corners) |
+
+The supply current includes the 100 uA reference that the IP draws at
+iref, read by the op bench as the current into vdd plus the current into
+iref. Its typical figures come from `signoff sim signoff/lna.toml op
+--corner typ`, with and without `--schematic`. The grid was run before the
+reference was counted, so its worst figure leaves out about 0.1 mA.
 
 At 1.08 V and -40 or 105 C on ss the level-shift loop's gain stays below
 one, and the bench reads 180 deg. The least headroom, 0.109 V, falls on the
