@@ -11,7 +11,7 @@ from concurrent.futures import ThreadPoolExecutor
 from pathlib import Path
 
 from . import spice, twotone
-from .__main__ import measure_p1db
+from .benches import measure_p1db
 from .tables import MeasureError, read_range
 
 DECK = spice.ROOT / "benches" / "twotone.sp"

@@ -5,7 +5,7 @@ import numpy as np
 import pytest
 
 from lagstep_lna import kick
-from lagstep_lna.__main__ import measure_cm_kick
+from lagstep_lna.benches import measure_cm_kick
 from lagstep_lna.tables import MeasureError
 
 KICK = 20e-9

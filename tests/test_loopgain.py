@@ -5,7 +5,7 @@ import numpy as np
 import pytest
 
 from lagstep_lna import loopgain
-from lagstep_lna.__main__ import measure_bias_loops
+from lagstep_lna.benches import measure_bias_loops
 from lagstep_lna.tables import MeasureError
 
 from conftest import CASES
