@@ -13,33 +13,37 @@ from .tables import MeasureError
 # Layers, GDS layer and datatype
 # ----------------------------------------------------------------------------
 ACTIV = (1, 0)
-PSD = (14, 0)
+CONT  = (6, 0)
+PSD   = (14, 0)
 NWELL = (31, 0)
 METALS = {
-    "Metal1": (8, 0),
-    "Metal2": (10, 0),
-    "Metal3": (30, 0),
-    "Metal4": (50, 0),
-    "Metal5": (67, 0),
+    "Metal1":    (8, 0),
+    "Metal2":    (10, 0),
+    "Metal3":    (30, 0),
+    "Metal4":    (50, 0),
+    "Metal5":    (67, 0),
+    "TopMetal1": (126, 0),
     "TopMetal2": (134, 0),
 }
+VIAS = [(19, 0), (29, 0), (49, 0), (66, 0), (125, 0), (133, 0)]
+TEXT_DATATYPE = 25
 
 LATCHUP_REACH_UM = 20.0
+GROUND = "vss"
 
-# Layer, line width that makes a line wide, run length, least space; every
-# width and run must be exceeded for the rule to apply.
+# Layer, width a line must exceed, run it must exceed, least space
 WIDE_RULES = [
-    ("Metal1", 0.30, 1.0, 0.22),
-    ("Metal1", 10.0, 10.0, 0.60),
-    ("Metal2", 0.39, 1.0, 0.24),
-    ("Metal2", 10.0, 10.0, 0.60),
-    ("Metal3", 0.39, 1.0, 0.24),
-    ("Metal3", 10.0, 10.0, 0.60),
-    ("Metal4", 0.39, 1.0, 0.24),
-    ("Metal4", 10.0, 10.0, 0.60),
-    ("Metal5", 0.39, 1.0, 0.24),
-    ("Metal5", 10.0, 10.0, 0.60),
-    ("TopMetal2", 5.0, 50.0, 5.0),
+    ("Metal1",    0.30,  1.0, 0.22),
+    ("Metal1",    10.0, 10.0, 0.60),
+    ("Metal2",    0.39,  1.0, 0.24),
+    ("Metal2",    10.0, 10.0, 0.60),
+    ("Metal3",    0.39,  1.0, 0.24),
+    ("Metal3",    10.0, 10.0, 0.60),
+    ("Metal4",    0.39,  1.0, 0.24),
+    ("Metal4",    10.0, 10.0, 0.60),
+    ("Metal5",    0.39,  1.0, 0.24),
+    ("Metal5",    10.0, 10.0, 0.60),
+    ("TopMetal2", 5.0,  50.0, 5.0),
 ]
 
 
@@ -73,7 +77,7 @@ def region(layout, cell, layer):
 
 
 # ----------------------------------------------------------------------------
-# LU.b, every part of N+ active outside a well near a substrate tie
+# Latch-up reach, LU.b
 # ----------------------------------------------------------------------------
 def disc(radius, sides=64):
     """Polygon inscribed in a circle, so the reach it draws is never longer."""
@@ -83,14 +87,49 @@ def disc(radius, sides=64):
     return db.Polygon(points)
 
 
-def latchup(layout, cell, reach_um=LATCHUP_REACH_UM):
+def ground_metal1(layout, cell, ground=GROUND):
+    """Metal1 of every top-cell net labelled ground, traced up the metal stack."""
+    extractor = db.LayoutToNetlist(db.RecursiveShapeIterator(layout, cell, []))
+    stack = []
+    for name, (number, datatype) in METALS.items():
+        metal = extractor.make_layer(layout.layer(number, datatype), name)
+        text = extractor.make_text_layer(layout.layer(number, TEXT_DATATYPE), f"{name}.text")
+        extractor.connect(metal)
+        extractor.connect(metal, text)
+        stack.append(metal)
+    for below, via, above in zip(stack, VIAS, stack[1:]):
+        cut = extractor.make_layer(layout.layer(*via))
+        extractor.connect(cut)
+        extractor.connect(below, cut)
+        extractor.connect(cut, above)
+    extractor.extract_netlist()
+
+    circuit = extractor.netlist().circuit_by_name(cell.name)
+    nets = [net for net in circuit.each_net() if net.name == ground] if circuit else []
+    if not nets:
+        raise MeasureError(f"no {ground} label on the metal of cell {cell.name}")
+    found = db.Region()
+    for net in nets:
+        found += extractor.shapes_of_net(net, stack[0], True)
+    return found.merged()
+
+
+def substrate_ties(layout, cell, ground=GROUND):
+    """Contacts on P+ active outside a well whose Metal1 is on ground."""
     activ = region(layout, cell, ACTIV)
-    psd = region(layout, cell, PSD)
-    nwell = region(layout, cell, NWELL)
-    n_active = (activ - psd) - nwell
-    ties = (activ & psd) - nwell
+    tie_active = (activ & region(layout, cell, PSD)) - region(layout, cell, NWELL)
+    contacts = region(layout, cell, CONT) & tie_active
+    if contacts.is_empty():
+        return contacts
+    return contacts & ground_metal1(layout, cell, ground)
+
+
+def latchup(layout, cell, reach_um=LATCHUP_REACH_UM, ground=GROUND):
+    activ = region(layout, cell, ACTIV)
+    n_active = (activ - region(layout, cell, PSD)) - region(layout, cell, NWELL)
     if n_active.is_empty():
         return []
+    ties = substrate_ties(layout, cell, ground)
     reach = ties.minkowski_sum(disc(reach_um / layout.dbu)) if not ties.is_empty() else db.Region()
     outside = (n_active - reach).merged()
     return [Violation("LU.b", polygon.bbox().to_dtype(layout.dbu),
@@ -132,6 +171,11 @@ def wide_part(metal, width_um, dbu):
     return metal.sized(-half).sized(half) & metal
 
 
+def end_points(edge):
+    """An edge as its two points in a fixed order, whichever way it runs."""
+    return tuple(sorted(((edge.p1.x, edge.p1.y), (edge.p2.x, edge.p2.y))))
+
+
 def wide_spacing(layout, cell, rules=WIDE_RULES):
     dbu = layout.dbu
     found = []
@@ -139,17 +183,25 @@ def wide_spacing(layout, cell, rules=WIDE_RULES):
         metal = region(layout, cell, METALS[name])
         if metal.is_empty():
             continue
-        wide_edges = wide_part(metal, width_um, dbu).edges()
-        if wide_edges.is_empty():
+        wide = wide_part(metal, width_um, dbu)
+        if wide.is_empty():
             continue
-        pairs = metal.space_check(int(round(space_um / dbu)), False, db.Metrics.Projection,
-                                  None, int(round(run_um / dbu)) + 1, None)
+
+        # Only the outline of the wide part is checked, so a narrow line that
+        # ends in a pad is judged over the pad's length and not its own.
+        outline = metal.edges()
+        wide_edges = wide.edges() & outline
+        pairs = wide_edges.separation_check(outline, int(round(space_um / dbu)), False,
+                                            db.Metrics.Projection, None,
+                                            int(round(run_um / dbu)) + 1, None)
+        seen = set()
         for pair in pairs.each():
-            beside_wide = any(not (db.Edges(edge) & wide_edges).is_empty()
-                              for edge in (pair.first, pair.second))
-            if beside_wide:
-                label = f"{name} space {space_um} um beside width > {width_um} um"
-                found.append(Violation(label, pair.bbox().to_dtype(dbu), pair.distance() * dbu))
+            key = tuple(sorted(end_points(edge) for edge in (pair.first, pair.second)))
+            if key in seen:
+                continue
+            seen.add(key)
+            label = f"{name} space {space_um} um beside width over {width_um} um"
+            found.append(Violation(label, pair.bbox().to_dtype(dbu), pair.distance() * dbu))
     return found
 
 
@@ -160,22 +212,23 @@ def main(argv=None):
     parser = argparse.ArgumentParser(prog="lagstep_lna.layout_rules")
     parser.add_argument("gds")
     parser.add_argument("cell")
+    parser.add_argument("--ground", default=GROUND, help="label of the net that ties must be on")
     arguments = parser.parse_args(argv)
     try:
         layout, cell = load(arguments.gds, arguments.cell)
-        reach = latchup(layout, cell)
+        reach = latchup(layout, cell, ground=arguments.ground)
         spacing = wide_spacing(layout, cell)
     except MeasureError as error:
-        print(f"layout_rules: {error}", file=sys.stderr)
+        print(f"layout_rules {error}", file=sys.stderr)
         return 2
 
     for violation in reach + spacing:
         print(violation)
     worst_reach = max((v.value_um for v in reach), default=0.0)
     worst_space = min((v.value_um for v in spacing), default=math.inf)
-    print(f"LU.b: {len(reach)} N+ patches beyond {LATCHUP_REACH_UM} um of a tie"
+    print(f"LU.b finds {len(reach)} N+ patches beyond {LATCHUP_REACH_UM} um of a tie"
           + (f", farthest {worst_reach:.2f} um" if reach else ""))
-    print(f"wide-line spacing: {len(spacing)} violations"
+    print(f"Wide-line spacing finds {len(spacing)} violations"
           + (f", closest {worst_space:.3f} um" if spacing else ""))
     return 1 if reach or spacing else 0
 
