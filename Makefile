@@ -21,8 +21,8 @@ export PDK PDK_ROOT
 # ----------------------------------------------------------------------------
 # Python environment
 # ----------------------------------------------------------------------------
-# Every bench's post step and the tests run in this environment, so a fresh
-# machine needs nothing beyond the tools and the kit.
+# The bench post steps and the tests run here, so a fresh machine needs
+# only the tools and the kit.
 venv: $(VENV)/ready
 
 $(VENV)/ready: requirements.txt
@@ -52,17 +52,22 @@ clean:
 # ----------------------------------------------------------------------------
 # Benches at typ
 # ----------------------------------------------------------------------------
-# Every bench of the configuration runs, and a failed one stops nothing, so
-# a range that some rows cannot judge still runs to the end. RANGE sets the
-# range of the noise and function benches. Each bench names its figures for
-# the range it ran, so a row only judges figures of its own range. These
-# runs keep lna_core on its schematic, and make pex runs the drawn core.
+# Every bench at typ on the extracted core, which is what is signed off.
+# RANGE sets the range of the noise and function benches, and
+# VIEW=schematic runs the schematic core instead.
 CONFIG      := signoff/lna.toml
 JOBS        ?= 1
+VIEW        ?= extracted
 ONE_RANGE   := noise function
 GSEL_high   := 1
 GSEL_low    := 0
 TYP_BENCHES  = $(shell $(PYTHON) -m lagstep_lna.corners benches $(CONFIG))
+TYP_LOGS    := build/typ
+
+# The schematic core has no wire loads, so its match sits high and these
+# rows miss at 40 fF of pad metal. A schematic run accepts those misses and
+# no others.
+SCHEMATIC_MISSES := sdd11_high_pad sdd11_low_pad sdd11_high_pad_lg sdd11_low_pad_lg
 
 ifdef RANGE
 ifeq ($(GSEL_$(RANGE)),)
@@ -70,25 +75,46 @@ $(error RANGE must be high or low)
 endif
 endif
 
-typ: netlist venv
+ifeq ($(VIEW),extracted)
+TYP_NEEDS   := netlist venv extracted
+TYP_VIEW    :=
+else ifeq ($(VIEW),schematic)
+TYP_NEEDS   := netlist venv
+TYP_VIEW    := --schematic
+else
+$(error VIEW must be extracted or schematic)
+endif
+
+typ: $(TYP_NEEDS)
 	@[ -n "$(TYP_BENCHES)" ] || { echo "typ: no benches read from $(CONFIG)"; exit 1; }
-	@failed=""; \
+	@mkdir -p $(TYP_LOGS)
+	@failed=""; expected=""; \
 	for bench in $(TYP_BENCHES); do \
 	  at=""; \
 	  case " $(ONE_RANGE) " in *" $$bench "*) \
 	    [ -n "$(RANGE)" ] && at="--at gsel=$(GSEL_$(RANGE))";; esac; \
-	  signoff sim $(CONFIG) $$bench --corner typ --schematic -j $(JOBS) $$at || failed="$$failed $$bench"; \
+	  log=$(TYP_LOGS)/$$bench.log; \
+	  signoff sim $(CONFIG) $$bench --corner typ $(TYP_VIEW) -j $(JOBS) $$at 2>&1 | tee $$log; \
+	  status=$${PIPESTATUS[0]}; \
+	  [ $$status -eq 0 ] && continue; \
+	  unmet=$$(sed -n 's/^row \([^,]*\), \(missed\|not measured\).*/\1/p' $$log); \
+	  known=$$([ "$(VIEW)" = schematic ] && [ $$status -eq 1 ] && [ -n "$$unmet" ] && echo yes); \
+	  for row in $$unmet; do \
+	    case " $(SCHEMATIC_MISSES) " in *" $$row "*) ;; *) known="";; esac; \
+	    grep -q "^row $$row, missed on the schematic:" $$log || known=""; \
+	  done; \
+	  if [ -n "$$known" ]; then expected="$$expected $$(echo $$unmet)"; \
+	  else failed="$$failed $$bench"; fi; \
 	done; \
-	if [ -n "$$failed" ]; then echo "typ: rows missed or not measured in:$$failed"; exit 1; fi
+	[ -z "$$expected" ] || echo "typ: expected misses of the schematic core, which has no wire loads:$$expected"; \
+	if [ -n "$$failed" ]; then echo "typ: benches that failed or missed rows:$$failed (logs in $(TYP_LOGS))"; exit 1; fi
 
 # ----------------------------------------------------------------------------
 # Corner grid
 # ----------------------------------------------------------------------------
-# Twelve combinations of process, supply and temperature, two that cross
-# the passives against the transistors, and typ, each in a folder of its
-# own under build/corners, then the fixed-seed mismatch run of the sp bench.
-# Run with make -j 4 corners. A combination whose rows fail still writes its
-# folder, and doc/corners.rst marks the failures.
+# Every combination of the grid and the sp mismatch run, each in its own
+# folder (make -j 4 corners). A failed combination is marked in
+# doc/corners.rst.
 GRID_CONFIG   := corners/lna.toml
 GRID          := build/corners
 COMBINATIONS   = $(shell $(PYTHON) -m lagstep_lna.corners names)
@@ -183,8 +209,7 @@ m1y: extracted
 	cp $(PDK_ROOT)/ihp-sg13g2/libs.tech/ngspice/.spiceinit build/m1y/
 	cd build/m1y && ngspice -b ../../benches/m1_y.sp | grep ' = '
 
-# LU.b and wide-line spacing, measured by the project's own script as well
-# as by the kit's deck in signoff
+# LU.b and wide-line spacing by the project's own script
 rules: $(GDS)/lna_core.gds $(VENV)/ready
 	$(PYTHON) -m lagstep_lna.layout_rules $(GDS)/lna_core.gds lna_core
 
@@ -197,8 +222,7 @@ doc/lna_core_layout.png: $(GDS)/lna_core.gds layout/lna_core_png.py
 # ----------------------------------------------------------------------------
 # Behavioural model
 # ----------------------------------------------------------------------------
-# Block runs, fit, OpenVAF and the gain of model and transistors at typ,
-# with lna_core extracted. The command writes the comparison beside its runs.
+# Fit, compile and gain comparison of the model at typ, core extracted
 MODEL_RUN  := build/signoff/lna.sim.model/spec/model/typ
 
 model: netlist venv extracted
@@ -208,8 +232,7 @@ model: netlist venv extracted
 # ----------------------------------------------------------------------------
 # Datasheet
 # ----------------------------------------------------------------------------
-# Reads the latest runs and starts none: the sign-off run of make check, the
-# grid of make corners, the extraction and the two-tone record of make iip3.
+# Reads the latest runs of make check, corners and iip3, and starts none
 .PHONY: datasheet
 
 datasheet: venv
@@ -218,12 +241,9 @@ datasheet: venv
 # ----------------------------------------------------------------------------
 # Two-tone intercept
 # ----------------------------------------------------------------------------
-# The model's iip3 bench at the four corners of the specification, then the
-# transistor two-tone run at typ, one after another with IIP3_JOBS ngspice
-# runs at once inside each (make iip3 IIP3_JOBS=6 on an idle machine). The
-# p1db bench of both ranges at the same corners gives the compression beside
-# the intercept, two runs at once. A run that fails still leaves its folder
-# and log, and doc/linearity.rst marks it.
+# The model at four corners and the transistors at typ, each with IIP3_JOBS
+# ngspice runs, then p1db of both ranges two at a time. A failed run keeps
+# its folder and log, and doc/linearity.rst marks it.
 IIP3          := build/iip3
 IIP3_CORNERS  := typ slow_hot slow_cold fast_cold
 IIP3_RUNS     := $(IIP3_CORNERS:%=model_%) transistors_typ

@@ -54,8 +54,8 @@ each row at typ on the schematic and on the extracted core, and the worst
 value over the corner grid of `make corners` with the extracted core, which
 covers ss, tt and ff at 1.08 and 1.32 V and -40 and 105 C and two
 combinations that cross the passives against the transistors. Schematic
-figures come from `make typ` and extracted figures from `make corners`
-(doc/corners.rst). Model figures come from the model and iip3 benches of
+figures come from `make typ VIEW=schematic` and extracted figures from
+`make corners` (doc/corners.rst). Model figures come from the model and iip3 benches of
 CI's `signoff run` at the four sign-off corners, since the grid was last
 run before the model was built. The typical corner is tt, 1.2 V, 27 C.
 The datasheet (doc/datasheet.rst, written by `make datasheet`) gives every
@@ -118,8 +118,8 @@ leaves 9 mV to the row.
 The schematic of lna_core carries no wire loads now that the layout carries
 them. Its gates lack the 33 fF each that the extraction finds, so on the
 schematic the match sits high and Sdd11 with 40 fF of pad metal reads
--7.3 dB, which misses the pad row, and `make typ` ends with that row
-listed. Every row holds on the extracted core.
+-7.3 dB, which misses the pad rows. `make typ VIEW=schematic` lists those
+rows as expected misses. Every row holds on the extracted core.
 
 Re Zin at the IP's input pins is 113 ohm per side at typ on the extracted
 core (sp bench re_zin_ohm). The pad capacitance and the off-chip Lg
@@ -162,22 +162,35 @@ PDK_ROOT must name the folder that holds the kit ihp-sg13g2. Two commands
 cover normal use:
 
 ```
-make typ              # every bench of signoff/lna.toml at typ
+make typ              # every bench of signoff/lna.toml at typ, extracted core
 make check            # pytest, then signoff run on every configuration in signoff/
 ```
 
 Both set up what they need on a fresh machine. They write the xschem
-netlists into build/netlist/ and install the Python packages of
+netlists into build/netlist/, install the Python packages of
 requirements.txt into build/venv, which the measurement steps and the tests
-use.
+use, and draw and extract the core (build/gds/, build/pex/).
 
-`make typ` runs on to the last bench when a bench fails and then names the
-benches whose rows were missed or not measured. `make typ RANGE=low` and
-`make typ RANGE=high` set the range of the noise and function benches. The
-sp, op, gsel and cm_kick benches cover both ranges, p1db runs in the low
-range and overload in the high range. Every bench names its figures for
-the range that was run (gain_low_db, nf_low_db), so in the low range the
-rows on gain_high_db and nf_high_db report no value rather than a wrong one.
+`make typ` simulates what is signed off. It builds the core and its
+extraction first, runs every bench at typ on the extracted core with the
+other blocks on their schematics, and ends with status 0 when every row
+holds. It runs on to the last bench when a bench fails, then names the
+benches that failed or missed rows. Each bench's output is kept in
+build/typ/.
+
+`make typ VIEW=schematic` runs the schematic of every cell instead. The
+schematic core has no wire loads, so its match sits high, and the rows
+sdd11_high_pad, sdd11_low_pad, sdd11_high_pad_lg and sdd11_low_pad_lg miss
+at 40 fF of pad metal. These misses are printed as expected ones. The run
+ends with status 0 when no other row misses and every bench runs.
+
+`make typ RANGE=low` and `make typ RANGE=high` set the range of the noise
+and function benches. The sp, op, gsel and cm_kick benches cover both
+ranges, p1db runs in the low range and overload in the high range. Every
+bench names its figures for the range that was run (gain_low_db,
+nf_low_db), so in the low range the rows on gain_high_db and nf_high_db
+report no value rather than a wrong one, and the noise and function
+benches are named as failed.
 
 The other targets are listed below.
 
@@ -188,7 +201,7 @@ The other targets are listed below.
 | make corners | every bench over process, supply and temperature, and the mismatch run, tabled in doc/corners.rst |
 | make core | the drawn core, build/gds/lna_core.gds |
 | make extracted | Magic's extraction and the sign-off netlist build/pex/lna_core.spice |
-| make pex | the drawn core extracted, then every bench at typ on it |
+| make pex | the drawn core extracted, then every bench at typ on it, stopping at the first failure |
 | make rules | the project's own LU.b and wide-line spacing checks on the drawn core |
 | make m1y | Y-parameters of one M1 in four netlist forms |
 | make png | doc/lna_core_layout.png from the GDS |
@@ -213,8 +226,15 @@ final value at every corner, 612 ns after the start of the ramp at the
 slowest combination (ss_1v08_m40c), and the bias_settled row holds the op
 bench's powerup_ns below 800 ns.
 
-`make typ` runs the schematic of every cell. signoff/lna.toml names the
-drawn core, so `signoff run` and `make pex` simulate the extracted core.
+signoff/lna.toml names the drawn core, so `make typ`, `make pex` and
+`signoff run` simulate the extracted core.
+
+`make rules` counts a substrate tie only where a contact on P+ active
+outside a well lies under Metal1 of the net labelled vss. That net is
+traced through the vias from every vss label on any metal of the top cell,
+and a layout with ties but no vss label fails the check. The wide-line
+spacing rules take the run only where a pair of edges runs beside the part
+of a line that is wider than the rule's width.
 
 ## 5. Bench surroundings
 
@@ -237,8 +257,13 @@ simulate, on transistors or on the model.
 The match holds with a range of pad capacitance. With 40 to 110 fF of pad
 metal per side (100 to 170 fF with the ESD pair) Sdd11 stays at or below
 -10.6 dB over the corner grid in both ranges, and the rows sdd11_high_pad
-and sdd11_low_pad hold it at -9 dB in CI. A pad outside that range needs Lg
-retuned.
+and sdd11_low_pad hold it at -9 dB in CI. The rows sdd11_high_pad_lg and
+sdd11_low_pad_lg add a 3 % tolerance of Lg (lg_tolerance 0.97 and 1.03 in
+benches/board.spice) at both pad ends. At typ on the extracted core the
+worst of them is -10.24 dB in the high range and -10.01 dB in the low
+range, both with 40 fF and Lg 3 % low (`signoff sim signoff/lna.toml sp
+--corner typ`). The grid has not been run with the tolerance. A pad
+outside that range needs Lg retuned.
 
 ## 6. Tools
 
@@ -262,10 +287,17 @@ pending list.
 ## 7. Pending
 
 signoff/pending lists every row not yet met and every part not yet built,
-and CI prints it. Every row of the specification is built and met. The
-list holds three open findings of the review of the behavioural model
-(doc/design_review.rst, section 4): the model's IIP3 reads 2.9 dB (high
-range) and 1.9 dB (low range) above the transistors' at typ because M1 has
-no vds terms, M1's polynomial is used past its fitted range above -10 dBm,
-and the model's range lag settles 1.4 to 1.9 times slower than the
-transistors after a gsel edge.
+and CI prints it. Only lna_core is drawn. The blocks lna_bias, lna_gsel
+and lna_decap and the top cell lna are not drawn, so every bench simulates
+them as their schematics, and each stands on the list under its cell name.
+Every row of the specification holds with the extracted core in place.
+
+The list also holds three open findings of the review of the behavioural
+model (doc/design_review.rst, section 4), as follows.
+
+- The model's IIP3 reads 2.9 dB (high range) and 1.9 dB (low range) above
+  the transistors' at typ, because M1 has no vds terms.
+- M1's polynomial is used past its fitted range above -10 dBm.
+- The model's range lag settles 1.6 to 1.7 times slower than the
+  transistors after a gsel edge at typ (4.7 and 6.2 ns in a probe of the
+  model against 2.8 and 4.0 ns in the gsel bench).
