@@ -119,9 +119,9 @@ project's own.
        M4's gate sits behind the driver's resistance, so an oscillation that
        cancels in v(outp,outn) could pass every differential row.
      - serious
-     - The neutralisation is partial (19 fF against 74 fF of Cgd1), so the
-       common-mode feedback is about 93 fF rather than 148 fF. steer and
-       steer_b carry 2 pF each to vss, which takes the driver's output
+     - The neutralisation is partial (Cn of 9.8 fF against 74 fF of Cgd1),
+       so the common-mode feedback is about 84 fF rather than 148 fF. steer
+       and steer_b carry 2 pF each to vss, which takes the driver's output
        impedance at 2.45 GHz from about 100 to 27 ohm.
      - sp bench k_common_min and delta_common_max of both ranges at every
        corner, held above 1 and below 1 by rows of the project's own, and

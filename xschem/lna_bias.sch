@@ -86,8 +86,8 @@ the loop gain of a, vg and MFR near 1.} 1140 350 0 0 0.2 0.2 {}
 C {sg13g2_pr/rppd.sym} 1100 500 0 0 {name=RY w=0.5e-6 l=33e-6 model=rppd body=vss spiceprefix=X b=0 m=1}
 C {devices/lab_pin.sym} 1100 470 0 1 {name=l33 lab=y}
 C {devices/lab_pin.sym} 1100 530 0 1 {name=l34 lab=vss}
-T {17 kohm, leaves M1 0.14 to 0.21 V
-above its Vdsat} 1120 550 0 0 0.2 0.2 {}
+T {17 kohm, leaves M1 0.11 to 0.26 V
+above its Vdsat over the corner grid} 1120 550 0 0 0.2 0.2 {}
 C {sg13g2_pr/cap_cmim.sym} 1400 100 0 0 {name=CG model=cap_cmim w=15e-6 l=15e-6 m=1 spiceprefix=X}
 C {devices/lab_pin.sym} 1400 70 0 1 {name=l35 lab=vg}
 C {devices/lab_pin.sym} 1400 130 0 1 {name=l36 lab=vdd}
