@@ -62,7 +62,7 @@ ONE_RANGE   := noise function
 GSEL_high   := 1
 GSEL_low    := 0
 TYP_BENCHES  = $(shell $(PYTHON) -m lagstep_lna.corners benches $(CONFIG))
-TYP_LOGS    := build/typ
+TYP_RUNS    := build/typ/$(VIEW)
 
 # The schematic core has no wire loads, so its match sits high and these
 # rows miss at 40 fF of pad metal. A schematic run accepts those misses and
@@ -87,14 +87,15 @@ endif
 
 typ: $(TYP_NEEDS)
 	@[ -n "$(TYP_BENCHES)" ] || { echo "typ: no benches read from $(CONFIG)"; exit 1; }
-	@mkdir -p $(TYP_LOGS)
+	@mkdir -p $(TYP_RUNS)
 	@failed=""; expected=""; \
 	for bench in $(TYP_BENCHES); do \
 	  at=""; \
 	  case " $(ONE_RANGE) " in *" $$bench "*) \
 	    [ -n "$(RANGE)" ] && at="--at gsel=$(GSEL_$(RANGE))";; esac; \
-	  log=$(TYP_LOGS)/$$bench.log; \
-	  signoff sim $(CONFIG) $$bench --corner typ $(TYP_VIEW) -j $(JOBS) $$at 2>&1 | tee $$log; \
+	  log=$(TYP_RUNS)/$$bench.log; \
+	  signoff sim $(CONFIG) $$bench --corner typ $(TYP_VIEW) -j $(JOBS) $$at \
+	    --out $(TYP_RUNS)/$$bench 2>&1 | tee $$log; \
 	  status=$${PIPESTATUS[0]}; \
 	  [ $$status -eq 0 ] && continue; \
 	  unmet=$$(sed -n 's/^row \([^,]*\), \(missed\|not measured\).*/\1/p' $$log); \
@@ -107,7 +108,7 @@ typ: $(TYP_NEEDS)
 	  else failed="$$failed $$bench"; fi; \
 	done; \
 	[ -z "$$expected" ] || echo "typ: expected misses of the schematic core, which has no wire loads:$$expected"; \
-	if [ -n "$$failed" ]; then echo "typ: benches that failed or missed rows:$$failed (logs in $(TYP_LOGS))"; exit 1; fi
+	if [ -n "$$failed" ]; then echo "typ: benches that failed or missed rows:$$failed (logs in $(TYP_RUNS))"; exit 1; fi
 
 # ----------------------------------------------------------------------------
 # Corner grid

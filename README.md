@@ -175,8 +175,8 @@ use, and draw and extract the core (build/gds/, build/pex/).
 extraction first, runs every bench at typ on the extracted core with the
 other blocks on their schematics, and ends with status 0 when every row
 holds. It runs on to the last bench when a bench fails, then names the
-benches that failed or missed rows. Each bench's output is kept in
-build/typ/.
+benches that failed or missed rows. Each bench's runs and output are kept
+in build/typ/extracted/ (build/typ/schematic/ for the schematic view).
 
 `make typ VIEW=schematic` runs the schematic of every cell instead. The
 schematic core has no wire loads, so its match sits high, and the rows
