@@ -55,9 +55,10 @@ value over the corner grid of `make corners` with the extracted core, which
 covers ss, tt and ff at 1.08 and 1.32 V and -40 and 105 C and two
 combinations that cross the passives against the transistors. Schematic
 figures come from `make typ VIEW=schematic` and extracted figures from
-`make corners` (doc/corners.rst). Model figures come from the model and iip3 benches of
-CI's `signoff run` at the four sign-off corners, since the grid was last
-run before the model was built. The typical corner is tt, 1.2 V, 27 C.
+`make corners` (doc/corners.rst). Model figures come from the model and
+iip3 benches of CI's `signoff run` at the four sign-off corners, since the
+grid was last run before the model was built. The typical corner is tt,
+1.2 V, 27 C.
 The datasheet (doc/datasheet.rst, written by `make datasheet`) gives every
 figure with the run that made it.
 
@@ -92,6 +93,7 @@ the project's own read as follows.
 | Common-mode Rollett K, high / low range | above 1 | 1.58 / 2.03 | 1.44 / 1.79, ff_1v32_m40c |
 | Common-mode abs(delta), high / low range | below 1 | 0.992 / 0.993 | 0.993 / 0.993, ss_1v32_m40c |
 | Sdd11 with 40 and 110 fF of pad metal, both ranges | at most -9 dB | -11.2 dB | -10.6 dB, ff_1v32_m40c |
+| Sdd11 with 40 and 110 fF of pad metal and Lg 3 % low and high, both ranges | at most -9 dB | -10.0 dB (signoff sim, section 5) | not run |
 | Peak supply current, either power-up order | at most 15 mA | 7.61 mA | 8.06 mA, ff_1v32_105c |
 | Power-up time, supply ramp to idd within 1 % | at most 800 ns | 494 ns | 612 ns, ss_1v08_m40c |
 | Replica loop phase margin | at least 45 deg | 109 deg | 108 deg, ss_bcs_1v08_105c |
