@@ -54,10 +54,11 @@ each row at typ on the schematic and on the extracted core, and the worst
 value over the corner grid of `make corners` with the extracted core, which
 covers ss, tt and ff at 1.08 and 1.32 V and -40 and 105 C and two
 combinations that cross the passives against the transistors. Schematic
-figures come from `make typ` and extracted figures from `make corners`
-(doc/corners.rst). Model figures come from the model and iip3 benches of
-CI's `signoff run` at the four sign-off corners, since the grid was last
-run before the model was built. The typical corner is tt, 1.2 V, 27 C.
+figures come from `make typ VIEW=schematic` and extracted figures from
+`make corners` (doc/corners.rst). Model figures come from the model and
+iip3 benches of CI's `signoff run` at the four sign-off corners, since the
+grid was last run before the model was built. The typical corner is tt,
+1.2 V, 27 C.
 The datasheet (doc/datasheet.rst, written by `make datasheet`) gives every
 figure with the run that made it.
 
@@ -72,7 +73,7 @@ figure with the run that made it.
 | Settling after a gsel edge, 0.5 dB | at most 50 ns | 3.9 ns | 4.0 ns | - | 4.1 ns, tt_1v08_m40c |
 | Least Rollett K, high / low range | above 1 | 11.8 / 180 | 10.3 / 67.7 | - | 10.1, ss_1v08_m40c / 67.5, tt_1v32_105c |
 | Largest abs(delta), high / low range | below 1 | 0.984 / 0.985 | 0.988 / 0.987 | - | 0.990, ss_1v32_m40c / 0.989, ss_1v32_105c |
-| Supply current, high range | at most 9 mA | 7.47 mA | 7.47 mA | - | 7.71 mA, ff_1v32_105c (typical only binds) |
+| Supply current, reference included, high range | at most 9 mA | 7.57 mA | 7.57 mA | - | 7.71 mA without the reference, ff_1v32_105c (typical only binds) |
 | Input 1 dB compression, low range (stretch) | at least -18 dBm | -8.2 dBm | -7.9 dBm | - | -10.2 dBm, ss_bcs_1v08_105c |
 | Model minus transistors, high-range gain, 2.45 GHz | at most 1 dB | - | - | 0.048 dB | 0.048 dB, typ (four sign-off corners) |
 | Input third-order intercept, high range (stretch) | at least -10 dBm | - | -0.8 dBm (make iip3) | +2.0 dBm | +0.7 dBm, slow_hot (model, four sign-off corners) |
@@ -92,6 +93,7 @@ the project's own read as follows.
 | Common-mode Rollett K, high / low range | above 1 | 1.58 / 2.03 | 1.44 / 1.79, ff_1v32_m40c |
 | Common-mode abs(delta), high / low range | below 1 | 0.992 / 0.993 | 0.993 / 0.993, ss_1v32_m40c |
 | Sdd11 with 40 and 110 fF of pad metal, both ranges | at most -9 dB | -11.2 dB | -10.6 dB, ff_1v32_m40c |
+| Sdd11 with 40 and 110 fF of pad metal and Lg 3 % low and high, both ranges | at most -9 dB | -10.0 dB (signoff sim, section 5) | not run |
 | Peak supply current, either power-up order | at most 15 mA | 7.61 mA | 8.06 mA, ff_1v32_105c |
 | Power-up time, supply ramp to idd within 1 % | at most 800 ns | 494 ns | 612 ns, ss_1v08_m40c |
 | Replica loop phase margin | at least 45 deg | 109 deg | 108 deg, ss_bcs_1v08_105c |
@@ -104,6 +106,12 @@ the project's own read as follows.
 | Least Re of the model's common-mode input impedance, 1 to 100 GHz | at least 0 ohm | 3.00 ohm | 2.97 ohm, slow_cold (four sign-off corners) |
 | Model's tone gain after power-up against its .ac gain | at most 0.2 dB | 0.010 dB | 0.034 dB, slow_hot (four sign-off corners) |
 
+The supply current includes the 100 uA reference that the IP draws at
+iref, read by the op bench as the current into vdd plus the current into
+iref. Its typical figures come from `signoff sim signoff/lna.toml op
+--corner typ`, with and without `--schematic`. The grid was run before the
+reference was counted, so its worst figure leaves out about 0.1 mA.
+
 At 1.08 V and -40 or 105 C on ss the level-shift loop's gain stays below
 one, and the bench reads 180 deg. The least headroom, 0.109 V, falls on the
 crossed combination of ss at 1.08 V and 105 C with best-case passives, and
@@ -112,8 +120,8 @@ leaves 9 mV to the row.
 The schematic of lna_core carries no wire loads now that the layout carries
 them. Its gates lack the 33 fF each that the extraction finds, so on the
 schematic the match sits high and Sdd11 with 40 fF of pad metal reads
--7.3 dB, which misses the pad row, and `make typ` ends with that row
-listed. Every row holds on the extracted core.
+-7.3 dB, which misses the pad rows. `make typ VIEW=schematic` lists those
+rows as expected misses. Every row holds on the extracted core.
 
 Re Zin at the IP's input pins is 113 ohm per side at typ on the extracted
 core (sp bench re_zin_ohm). The pad capacitance and the off-chip Lg
@@ -156,22 +164,35 @@ PDK_ROOT must name the folder that holds the kit ihp-sg13g2. Two commands
 cover normal use:
 
 ```
-make typ              # every bench of signoff/lna.toml at typ
+make typ              # every bench of signoff/lna.toml at typ, extracted core
 make check            # pytest, then signoff run on every configuration in signoff/
 ```
 
 Both set up what they need on a fresh machine. They write the xschem
-netlists into build/netlist/ and install the Python packages of
+netlists into build/netlist/, install the Python packages of
 requirements.txt into build/venv, which the measurement steps and the tests
-use.
+use, and draw and extract the core (build/gds/, build/pex/).
 
-`make typ` runs on to the last bench when a bench fails and then names the
-benches whose rows were missed or not measured. `make typ RANGE=low` and
-`make typ RANGE=high` set the range of the noise and function benches. The
-sp, op, gsel and cm_kick benches cover both ranges, p1db runs in the low
-range and overload in the high range. Every bench names its figures for
-the range that was run (gain_low_db, nf_low_db), so in the low range the
-rows on gain_high_db and nf_high_db report no value rather than a wrong one.
+`make typ` simulates what is signed off. It builds the core and its
+extraction first, runs every bench at typ on the extracted core with the
+other blocks on their schematics, and ends with status 0 when every row
+holds. It runs on to the last bench when a bench fails, then names the
+benches that failed or missed rows. Each bench's runs and output are kept
+in build/typ/extracted/ (build/typ/schematic/ for the schematic view).
+
+`make typ VIEW=schematic` runs the schematic of every cell instead. The
+schematic core has no wire loads, so its match sits high, and the rows
+sdd11_high_pad, sdd11_low_pad, sdd11_high_pad_lg and sdd11_low_pad_lg miss
+at 40 fF of pad metal. These misses are printed as expected ones. The run
+ends with status 0 when no other row misses and every bench runs.
+
+`make typ RANGE=low` and `make typ RANGE=high` set the range of the noise
+and function benches. The sp, op, gsel and cm_kick benches cover both
+ranges, p1db runs in the low range and overload in the high range. Every
+bench names its figures for the range that was run (gain_low_db,
+nf_low_db), so in the low range the rows on gain_high_db and nf_high_db
+report no value rather than a wrong one, and the noise and function
+benches are named as failed.
 
 The other targets are listed below.
 
@@ -182,7 +203,7 @@ The other targets are listed below.
 | make corners | every bench over process, supply and temperature, and the mismatch run, tabled in doc/corners.rst |
 | make core | the drawn core, build/gds/lna_core.gds |
 | make extracted | Magic's extraction and the sign-off netlist build/pex/lna_core.spice |
-| make pex | the drawn core extracted, then every bench at typ on it |
+| make pex | the drawn core extracted, then every bench at typ on it, stopping at the first failure |
 | make rules | the project's own LU.b and wide-line spacing checks on the drawn core |
 | make m1y | Y-parameters of one M1 in four netlist forms |
 | make png | doc/lna_core_layout.png from the GDS |
@@ -207,8 +228,15 @@ final value at every corner, 612 ns after the start of the ramp at the
 slowest combination (ss_1v08_m40c), and the bias_settled row holds the op
 bench's powerup_ns below 800 ns.
 
-`make typ` runs the schematic of every cell. signoff/lna.toml names the
-drawn core, so `signoff run` and `make pex` simulate the extracted core.
+signoff/lna.toml names the drawn core, so `make typ`, `make pex` and
+`signoff run` simulate the extracted core.
+
+`make rules` counts a substrate tie only where a contact on P+ active
+outside a well lies under Metal1 of the net labelled vss. That net is
+traced through the vias from every vss label on any metal of the top cell,
+and a layout with ties but no vss label fails the check. The wide-line
+spacing rules take the run only where a pair of edges runs beside the part
+of a line that is wider than the rule's width.
 
 ## 5. Bench surroundings
 
@@ -231,8 +259,13 @@ simulate, on transistors or on the model.
 The match holds with a range of pad capacitance. With 40 to 110 fF of pad
 metal per side (100 to 170 fF with the ESD pair) Sdd11 stays at or below
 -10.6 dB over the corner grid in both ranges, and the rows sdd11_high_pad
-and sdd11_low_pad hold it at -9 dB in CI. A pad outside that range needs Lg
-retuned.
+and sdd11_low_pad hold it at -9 dB in CI. The rows sdd11_high_pad_lg and
+sdd11_low_pad_lg add a 3 % tolerance of Lg (lg_tolerance 0.97 and 1.03 in
+benches/board.spice) at both pad ends. At typ on the extracted core the
+worst of them is -10.24 dB in the high range and -10.01 dB in the low
+range, both with 40 fF and Lg 3 % low (`signoff sim signoff/lna.toml sp
+--corner typ`). The grid has not been run with the tolerance. A pad
+outside that range needs Lg retuned.
 
 ## 6. Tools
 
@@ -256,10 +289,17 @@ pending list.
 ## 7. Pending
 
 signoff/pending lists every row not yet met and every part not yet built,
-and CI prints it. Every row of the specification is built and met. The
-list holds three open findings of the review of the behavioural model
-(doc/design_review.rst, section 4): the model's IIP3 reads 2.9 dB (high
-range) and 1.9 dB (low range) above the transistors' at typ because M1 has
-no vds terms, M1's polynomial is used past its fitted range above -10 dBm,
-and the model's range lag settles 1.4 to 1.9 times slower than the
-transistors after a gsel edge.
+and CI prints it. Only lna_core is drawn. The blocks lna_bias, lna_gsel
+and lna_decap and the top cell lna are not drawn, so every bench simulates
+them as their schematics, and each stands on the list under its cell name.
+Every row of the specification holds with the extracted core in place.
+
+The list also holds three open findings of the review of the behavioural
+model (doc/design_review.rst, section 4), as follows.
+
+- The model's IIP3 reads 2.9 dB (high range) and 1.9 dB (low range) above
+  the transistors' at typ, because M1 has no vds terms.
+- M1's polynomial is used past its fitted range above -10 dBm.
+- The model's range lag settles 1.6 to 1.7 times slower than the
+  transistors after a gsel edge at typ (4.7 and 6.2 ns in a probe of the
+  model against 2.8 and 4.0 ns in the gsel bench).
