@@ -282,7 +282,7 @@ $(IIP3)/p1db_%.log: FORCE
 # ----------------------------------------------------------------------------
 # Wiring resistance of the drawn core
 # ----------------------------------------------------------------------------
-# Each RF port's resistance to its devices in Magic's rc extraction.
+# Each RF port's resistance to its devices, from Magic's rc extraction
 .PHONY: wiring
 
 wiring: extracted
