@@ -61,6 +61,9 @@ VIEW        ?= extracted
 ONE_RANGE   := noise function
 GSEL_high   := 1
 GSEL_low    := 0
+OTHER_high  := low
+OTHER_low   := high
+OTHER_RANGE := $(OTHER_$(RANGE))
 TYP_BENCHES  = $(shell $(PYTHON) -m lagstep_lna.corners benches $(CONFIG))
 TYP_RUNS    := build/typ/$(VIEW)
 
@@ -99,15 +102,19 @@ typ: $(TYP_NEEDS)
 	  status=$${PIPESTATUS[0]}; \
 	  [ $$status -eq 0 ] && continue; \
 	  unmet=$$(sed -n 's/^row \([^,]*\), \(missed\|not measured\).*/\1/p' $$log); \
-	  known=$$([ "$(VIEW)" = schematic ] && [ $$status -eq 1 ] && [ -n "$$unmet" ] && echo yes); \
+	  known=$$([ $$status -eq 1 ] && [ -n "$$unmet" ] && echo yes); \
 	  for row in $$unmet; do \
-	    case " $(SCHEMATIC_MISSES) " in *" $$row "*) ;; *) known="";; esac; \
-	    grep -q "^row $$row, missed on the schematic:" $$log || known=""; \
+	    schematic_miss=$$([ "$(VIEW)" = schematic ] && \
+	      case " $(SCHEMATIC_MISSES) " in *" $$row "*) echo yes;; esac); \
+	    [ -n "$$schematic_miss" ] && grep -q "^row $$row, missed on the schematic:" $$log && continue; \
+	    [ -n "$$at" ] && [ -n "$(OTHER_RANGE)" ] && \
+	      grep -q "^row $$row, not measured:.*no line '[a-z0-9_]*_$(OTHER_RANGE)[a-z0-9_]* = " $$log && continue; \
+	    known=""; \
 	  done; \
 	  if [ -n "$$known" ]; then expected="$$expected $$(echo $$unmet)"; \
 	  else failed="$$failed $$bench"; fi; \
 	done; \
-	[ -z "$$expected" ] || echo "typ: expected misses of the schematic core, which has no wire loads:$$expected"; \
+	[ -z "$$expected" ] || echo "typ: rows not judged in this run, as expected (schematic pad rows, other range):$$expected"; \
 	if [ -n "$$failed" ]; then echo "typ: benches that failed or missed rows:$$failed (logs in $(TYP_RUNS))"; exit 1; fi
 
 # ----------------------------------------------------------------------------

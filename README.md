@@ -191,8 +191,9 @@ and function benches. The sp, op, gsel and cm_kick benches cover both
 ranges, p1db runs in the low range and overload in the high range. Every
 bench names its figures for the range that was run (gain_low_db,
 nf_low_db), so in the low range the rows on gain_high_db and nf_high_db
-report no value rather than a wrong one, and the noise and function
-benches are named as failed.
+report no value rather than a wrong one. Such rows are printed as not
+judged in that run, and the run ends with status 0 when every other row
+holds.
 
 The other targets are listed below.
 
