@@ -1,13 +1,13 @@
 # ============================================================================
 # lna_core.py  draws the LNA core from the kit's PCells
 # ============================================================================
-# Run as: klayout -zz -r layout/lna_core.py (KLAYOUT_PATH on the kit's klayout)
+# Usage: klayout -zz -r layout/lna_core.py (KLAYOUT_PATH on the kit's klayout)
 import os
 
 import pya
 
 # ----------------------------------------------------------------------------
-# Sizes, um
+# Sizes in um
 # ----------------------------------------------------------------------------
 M1_FINGER     = 4.44     # one replica finger of the bias block
 M1_LENGTH     = 0.13
@@ -23,18 +23,27 @@ CN_SIDE       = 2.5      # neutralisation, an eighth of Cgd1
 RFEED_WIDTH   = 0.5      # rppd gate feed body
 RFEED_LENGTH  = 50.0
 
-EDGE          = 63.0     # half width of the core, ports sit here
-SEGMENT_GAP   = 0.6      # active to active between segments
-LINK_GAP      = 0.8      # room for a Metal1 gate link between actives
-CAS_Y         = 17.0     # bottom of the cascode actives
+EDGE          = 63.0     # half width of the core
+M1_GAP        = 1.2      # active to active, room for two gate links
+PN_GAP        = 2.4      # M1P to M1N, keeps the gp and gn links apart
+CAS_GAP       = 0.6      # active to active in the cascode row
+BUS_HEIGHT    = 2.75     # source and drain buses, Metal3 to Metal5
+STRIP         = 0.21     # one via column on each source or drain stripe
+GATE_LINE     = 0.8      # gp and gn, Metal2 and Metal3
+SHIELD        = 0.4      # vss lines beside the gate lines
+SHIELD_GAP    = 1.0
+STUB          = 0.8      # Metal1 from gp to an M1P segment
+STUB_N        = 1.5      # gn stubs are longer, so wider for the same ohms
+GN_EXTRA      = 0.8      # gn line past its last stub, balances gp and gn
+RING          = 0.5      # P+ guard ring
 
 OUTPUT = os.path.join(os.environ.get("CORE_BUILD", "build/gds"), "lna_core.gds")
 
 # ----------------------------------------------------------------------------
-# Layers
+# Layers and vias
 # ----------------------------------------------------------------------------
 LAYERS = {
-    "activ": (1, 0), "poly": (5, 0), "cont": (6, 0),
+    "activ": (1, 0), "psd": (14, 0), "substrate": (40, 0), "poly": (5, 0), "cont": (6, 0),
     "m1": (8, 0), "m2": (10, 0), "m3": (30, 0), "m4": (50, 0), "m5": (67, 0),
     "tm1": (126, 0),
     "via1": (19, 0), "via2": (29, 0), "via3": (49, 0), "via4": (66, 0),
@@ -42,6 +51,16 @@ LAYERS = {
 }
 METALS = ["m1", "m2", "m3", "m4", "m5", "tm1"]
 VIAS   = ["via1", "via2", "via3", "via4", "topvia1"]
+
+# Each entry holds the via size, its space in a line and in an array, and
+# its margin to the metal edges.
+VIA_RULES = {
+    "via1":    (0.19, 0.22, 0.29, 0.06),
+    "via2":    (0.19, 0.22, 0.29, 0.06),
+    "via3":    (0.19, 0.22, 0.29, 0.06),
+    "via4":    (0.19, 0.22, 0.29, 0.06),
+    "topvia1": (0.42, 0.42, 0.42, 0.45),
+}
 
 layout = pya.Layout()
 layout.dbu = 0.001
@@ -60,13 +79,59 @@ def square(layer, x, y, half):
 
 def label(metal, text, x, y):
     number, _ = LAYERS[metal]
-    pin = layout.layer(number, 2)
-    top.shapes(pin).insert(pya.DBox(x - 0.1, y - 0.1, x + 0.1, y + 0.1))
+    top.shapes(layout.layer(number, 2)).insert(pya.DBox(x - 0.1, y - 0.1, x + 0.1, y + 0.1))
     top.shapes(layout.layer(number, 25)).insert(pya.DText(text, x, y))
 
 
+def column(via, x, y1, y2):
+    """One line of vias centred at x, inside [y1, y2] with the via's margin."""
+    size, space, _, _ = VIA_RULES[via]
+    margin = 0.065 if via != "topvia1" else 0.45
+    room = y2 - y1 - 2 * margin - size
+    if room < 0:
+        raise ValueError(f"{via} column at x = {x} does not fit in {y1} to {y2}")
+    count = int(room // (size + space) + 1e-6) + 1
+    start = y1 + margin + size / 2 + (room - (count - 1) * (size + space)) / 2
+    for k in range(count):
+        square(via, x, start + k * (size + space), size / 2)
+
+
+def fill(via, rects):
+    """Vias on a fixed grid wherever they fit inside the merged rectangles."""
+    size, _, space, margin = VIA_RULES[via]
+    pitch = size + space
+    area = pya.Region()
+    for x1, y1, x2, y2 in rects:
+        area.insert(pya.Box(round(x1 * 1000), round(y1 * 1000), round(x2 * 1000), round(y2 * 1000)))
+    step, half = round(pitch * 1000), round(size * 500)
+    for inner in area.merged().sized(-round(margin * 1000)).each():
+        bbox = inner.bbox()
+        columns = (bbox.width() - 2 * half) // step
+        rows = (bbox.height() - 2 * half) // step
+
+        # array centred in the shape, on the 5 nm grid
+        x0 = bbox.left + half + (bbox.width() - 2 * half - columns * step) // 10 * 5
+        y0 = bbox.bottom + half + (bbox.height() - 2 * half - rows * step) // 10 * 5
+        candidates = pya.Region()
+        for i in range(columns + 1):
+            for j in range(rows + 1):
+                x, y = x0 + i * step, y0 + j * step
+                candidates.insert(pya.Box(x - half, y - half, x + half, y + half))
+        top.shapes(index[via]).insert(candidates.inside(pya.Region(inner)))
+
+
+def sheet(rects, lower, upper):
+    """Metal lower to upper over the rectangles, joined by via arrays."""
+    low, high = METALS.index(lower), METALS.index(upper)
+    for level in range(low, high + 1):
+        for rect in rects:
+            box(METALS[level], *rect)
+    for level in range(low, high):
+        fill(VIAS[level], rects)
+
+
 def stack(x, y, lower, upper):
-    """Via stack with square pads from metal `lower` to metal `upper`."""
+    """Via stack with square pads from metal lower to metal upper."""
     low, high = METALS.index(lower), METALS.index(upper)
     for level in range(low, high + 1):
         square(METALS[level], x, y, 0.82 if METALS[level] == "tm1" else 0.5)
@@ -85,11 +150,29 @@ def place(name, x, y, params):
     return cell
 
 
+def tie(x1, y1, x2, y2):
+    """P+ substrate tie drawn as a rectangle, contacts along its long side."""
+    box("activ", x1, y1, x2, y2)
+    box("psd", x1 - 0.03, y1 - 0.03, x2 + 0.03, y2 + 0.03)
+    box("substrate", x1, y1, x2, y2)
+    box("m1", x1, y1, x2, y2)
+    if x2 - x1 >= y2 - y1:
+        count = int((x2 - x1 - 0.3) // 0.36) + 1
+        start = (x1 + x2) / 2 - (count - 1) * 0.18
+        for k in range(count):
+            square("cont", start + k * 0.36, (y1 + y2) / 2, 0.08)
+    else:
+        count = int((y2 - y1 - 0.3) // 0.36) + 1
+        start = (y1 + y2) / 2 - (count - 1) * 0.18
+        for k in range(count):
+            square("cont", (x1 + x2) / 2, start + k * 0.36, 0.08)
+
+
 # ----------------------------------------------------------------------------
 # Transistor segments
 # ----------------------------------------------------------------------------
 class Segment:
-    """One nmos PCell instance with its gate bar, contacts and Metal1 strap."""
+    """One nmos PCell instance with its gate bars, contacts and straps."""
 
     def __init__(self, x, y, finger, length, fingers):
         self.x, self.y, self.finger, self.length, self.fingers = x, y, finger, length, fingers
@@ -118,28 +201,47 @@ class Segment:
         x2 = self.bar[1] if right is None else right
         box("m1", x1, self.y + strap[0], x2, self.y + strap[1])
 
-    def tap(self, k, band):
-        """Via1 from stripe k to the Metal2 band centred at height band."""
-        xs, yb = self.stripe(k), self.y + band
-        box("m1", xs - 0.145, yb - 0.155, xs + 0.145, yb + 0.155)
-        square("via1", xs, yb, 0.095)
+    def strip(self, k, reach, lifted):
+        """Stripe k up to a strip that runs on to height reach.
 
-    def taps(self, source_band, drain_band):
-        for k in range(self.fingers + 1):
-            self.tap(k, source_band if k % 2 == 0 else drain_band)
+        Sources take the lower half of the finger and drains the upper half,
+        so that no source strip runs beside a drain strip over the active.
+        The strip is Metal2 and Metal3 all along, or if lifted, Metal2 over
+        the active and Metal3 alone from there on, so that only Metal3
+        crosses a gate strap.
+        """
+        xs, middle = self.stripe(k), self.y + self.finger / 2
+        low, high = (self.y, middle) if reach < middle else (middle, self.y + self.finger)
+        box("m1", xs - STRIP / 2, low, xs + STRIP / 2, high)
+        column("via1", xs, low, high)
+        span = (min(low, reach), max(high, reach))
+        if lifted:
+            box("m2", xs - STRIP / 2, low, xs + STRIP / 2, high)
+            column("via2", xs, low, high)
+        else:
+            box("m2", xs - STRIP / 2, span[0], xs + STRIP / 2, span[1])
+            column("via2", xs, *span)
+        box("m3", xs - STRIP / 2, span[0], xs + STRIP / 2, span[1])
 
-    def tie(self, y_to):
-        """Dummy: gate strap, sources and drains all joined and run to y_to."""
-        self.gate("bottom", left=self.stripe(0) - 0.08, right=self.stripe(self.fingers) + 0.08)
+    def sources(self, reach, lifted=False, first=0):
+        for k in range(first, self.fingers + 1, 2):
+            self.strip(k, reach, lifted)
+
+    def drains(self, reach, lifted=False, first=1):
+        for k in range(first, self.fingers + 1, 2):
+            self.strip(k, reach, lifted)
+
+    def tie_off(self, y_to=None, x_to=None):
+        """Gate, sources and drains tied together and run down to y_to or across to x_to."""
+        left, right = self.stripe(0) - 0.08, self.stripe(self.fingers) + 0.08
+        if x_to is not None:
+            left, right = min(left, x_to), max(right, x_to)
+        self.gate("bottom", left=left, right=right)
         for k in range(self.fingers + 1):
             xs = self.stripe(k)
             box("m1", xs - 0.08, self.y - 0.47, xs + 0.08, self.y)
-        if y_to < self.y:
+        if y_to is not None:
             box("m1", self.center - 0.15, y_to, self.center + 0.15, self.y - 0.47)
-        else:
-            for k in range(self.fingers + 1):
-                xs = self.stripe(k)
-                box("m1", xs - 0.08, self.y + self.finger, xs + 0.08, y_to)
 
 
 def mirrored(start, width, side):
@@ -147,188 +249,297 @@ def mirrored(start, width, side):
     return start if side > 0 else -start - width
 
 
-# ----------------------------------------------------------------------------
-# Substrate ties
-# ----------------------------------------------------------------------------
-TAP_LOW  = -6.4
-TAP_HIGH = CAS_Y + 5.5
-place("ptap1", -22.5, TAP_LOW, {"w": "45u", "l": "1u"})
-place("ptap1", -61.0, TAP_HIGH, {"w": "122u", "l": "1u"})
-box("m1", -EDGE, TAP_LOW + 0.2, -EDGE + 0.6, TAP_HIGH + 0.8)
-box("m1", -EDGE, TAP_LOW + 0.2, -22.3, TAP_LOW + 0.8)
-box("m1", -EDGE, TAP_HIGH + 0.2, -60.5, TAP_HIGH + 0.8)
-label("m1", "vss", -EDGE + 0.3, 10.0)
+def across(side, x1, x2):
+    """The span [x1, x2] from the axis, on side -1 or +1, as an ordered pair."""
+    return (x1, x2) if side > 0 else (-x2, -x1)
+
 
 # ----------------------------------------------------------------------------
-# M1 row: D, M1P, M1N, M1N, M1P, D
+# Floorplan heights
 # ----------------------------------------------------------------------------
-# Metal2 band heights over the actives. Sources sit outside the drains, so
-# that no source band runs beside its own half's drain band beyond the row.
-M1_SRCP, M1_DRN, M1_DRP, M1_SRCN = 0.45, 1.65, 2.85, 4.05
-M1_BAND = 0.3
-GP_LINE, GN_LINE = -2.2, -4.2
+# M1 row at y = 0. Sources leave downwards and drains upwards onto buses of
+# Metal3 to Metal5. The M1N segments sit at the axis, so srcn and drn lie
+# next to the row, and the srcp and drp buses wrap round them to reach
+# their ports on the axis.
+F1 = M1_FINGER
+SRCN_BUS = (-0.65 - BUS_HEIGHT, -0.65)
+SRCP_BUS = (SRCN_BUS[0] - 0.5 - BUS_HEIGHT, SRCN_BUS[0] - 0.5)
+DRN_BUS  = (F1 + 0.65, F1 + 0.65 + BUS_HEIGHT)
+DRP_BUS  = (DRN_BUS[1] + 0.5, DRN_BUS[1] + 0.5 + BUS_HEIGHT)
 
-m1_width = 0.3 + M1_SEGMENT * (M1_LENGTH + 0.38)
+# Gate lines between vss shields. gp takes the upper line, so the longer
+# gn stubs offset the longer gp line.
+SHIELD_A = SRCP_BUS[0] - 0.5 - SHIELD / 2
+UPPER    = SHIELD_A - SHIELD / 2 - SHIELD_GAP - GATE_LINE / 2
+SHIELD_B = UPPER - GATE_LINE / 2 - SHIELD_GAP - SHIELD / 2
+LOWER    = SHIELD_B - SHIELD / 2 - SHIELD_GAP - GATE_LINE / 2
+SHIELD_C = LOWER - GATE_LINE / 2 - SHIELD_GAP - SHIELD / 2
+GP_LINE, GN_LINE = UPPER, LOWER
+RING_Y   = SHIELD_C
+
+# cascodes above the drp bus
+CAS_TIE    = DRP_BUS[1] + 1.1
+STEER_LINE, STEERB_LINE, VCAS_LINE = CAS_TIE + 1.6, CAS_TIE + 2.4, CAS_TIE + 3.2
+CASP_BUS   = (VCAS_LINE + 0.7, VCAS_LINE + 0.7 + 3.4)
+CAS_Y      = CASP_BUS[1] + 0.7
+F2         = CAS_FINGER
+OUT_SHEET  = (CAS_Y + F2 + 0.3, CAS_Y + F2 + 3.3)
+VDD_LINE   = (OUT_SHEET[1] + 0.8, OUT_SHEET[1] + 2.3)
+TANK_BOTTOM = VDD_LINE[1] + 1.4
+
+# ----------------------------------------------------------------------------
+# M1 row
+# ----------------------------------------------------------------------------
+m1_width    = 0.3 + M1_SEGMENT * (M1_LENGTH + 0.38)
 dummy_width = 0.3 + DUMMY_FINGERS * (M1_LENGTH + 0.38)
-inner = LINK_GAP / 2
-outer = inner + m1_width + SEGMENT_GAP
-dummy_start = outer + m1_width + LINK_GAP
-p_link = outer + m1_width + LINK_GAP / 2
+n_start     = M1_GAP / 2
+p_start     = n_start + m1_width + PN_GAP
+dummy_start = p_start + m1_width + M1_GAP
+n_end, p_end = n_start + m1_width, p_start + m1_width
+ring_inner  = dummy_start + dummy_width + 0.7
+ring_outer  = ring_inner + RING
 
+n_segments, p_segments = {}, {}
 for side in (-1, 1):
-    n_seg = Segment(mirrored(inner, m1_width, side), 0, M1_FINGER, M1_LENGTH, M1_SEGMENT)
-    p_seg = Segment(mirrored(outer, m1_width, side), 0, M1_FINGER, M1_LENGTH, M1_SEGMENT)
-    dummy = Segment(mirrored(dummy_start, dummy_width, side), 0, M1_FINGER, M1_LENGTH, DUMMY_FINGERS)
+    n_seg = Segment(mirrored(n_start, m1_width, side), 0, F1, M1_LENGTH, M1_SEGMENT)
+    p_seg = Segment(mirrored(p_start, m1_width, side), 0, F1, M1_LENGTH, M1_SEGMENT)
+    n_segments[side], p_segments[side] = n_seg, p_seg
 
-    # gates strapped at both ends, each strap run to its link
-    n_end = n_seg.bar[0] if side < 0 else n_seg.bar[1]
-    for end in ("bottom", "top"):
-        n_seg.gate(end, left=min(0, n_end), right=max(0, n_end))
-        p_outer = side * (p_link + 0.15)
-        p_seg.gate(end, left=min(p_outer, p_seg.bar[0]), right=max(p_outer, p_seg.bar[1]))
-    box("m1", side * p_link - 0.15, -0.47, side * p_link + 0.15, M1_FINGER + 0.47)
+    # gate straps and links
+    for seg in (n_seg, p_seg):
+        links = (seg.x - 0.35, seg.right + 0.35)
+        seg.gate("bottom", left=links[0] - 0.1, right=links[1] + 0.1)
+        seg.gate("top", left=links[0] - 0.1, right=links[1] + 0.1)
+        for x in links:
+            box("m1", x - 0.1, -0.47, x + 0.1, F1 + 0.47)
 
-    # sources and drains
-    n_seg.taps(M1_SRCN, M1_DRN)
-    p_seg.taps(M1_SRCP, M1_DRP)
+    # sources down, drains up
+    n_seg.sources(SRCN_BUS[0] + 0.1, lifted=True)
+    n_seg.drains(DRN_BUS[1] - 0.1, lifted=True)
+    p_seg.sources(SRCP_BUS[0] + 0.1, lifted=True)
+    p_seg.drains(DRP_BUS[1] - 0.1, lifted=True)
 
-    # gp stub from each M1P segment
-    box("m1", p_seg.center - 0.15, GP_LINE - 0.25, p_seg.center + 0.15, -0.23)
-    square("via1", p_seg.center, GP_LINE, 0.095)
+    dummy = Segment(mirrored(dummy_start, dummy_width, side), 0, F1, M1_LENGTH, DUMMY_FINGERS)
+    dummy.tie_off(x_to=side * ring_inner)
 
-    dummy.tie(TAP_LOW + 0.6)
-
-# gn stub on the axis, also the link of the M1N straps
-box("m1", -0.15, GN_LINE - 0.25, 0.15, M1_FINGER + 0.47)
-square("via1", 0, GN_LINE, 0.095)
-
-# Metal2 bands, each net the same length
-p_span = outer + m1_width
-box("m2", -EDGE, M1_SRCP - M1_BAND, p_span, M1_SRCP + M1_BAND)
-box("m2", -p_span, M1_SRCN - M1_BAND, EDGE, M1_SRCN + M1_BAND)
-box("m2", -p_span, M1_DRN - M1_BAND, EDGE, M1_DRN + M1_BAND)
-box("m2", -EDGE, M1_DRP - M1_BAND, p_span, M1_DRP + M1_BAND)
-label("m2", "srcp", -EDGE + 0.3, M1_SRCP)
-label("m2", "drp", -EDGE + 0.3, M1_DRP)
-label("m2", "srcn", EDGE - 0.3, M1_SRCN)
-label("m2", "drn", EDGE - 0.3, M1_DRN)
-
-# Gate lines 2 um apart. The gn line runs on past its stack because the outer M1P segments see more fringe to the
-# dummies, and the extra length brings gn level with gp.
-GATE_STACK = 24.5
-GN_BALANCE = 14.0
-box("m2", -GATE_STACK - 0.5, GP_LINE - 0.2, p_seg.center + 0.3, GP_LINE + 0.2)
-box("m2", -p_seg.center - 0.3, GN_LINE - 0.2, GATE_STACK + 0.5 + GN_BALANCE, GN_LINE + 0.2)
+# Gate stubs on Metal1 from the middle of each segment's lower strap. The
+# middle is a drain stripe, so no source strip runs over the stub.
+for segments, line, width in ((p_segments, GP_LINE, STUB), (n_segments, GN_LINE, STUB_N)):
+    for seg in segments.values():
+        x1, x2 = seg.center - width / 2, seg.center + width / 2
+        box("m1", x1, line - GATE_LINE / 2, x2, -0.47)
+        fill("via1", [(x1, line - GATE_LINE / 2, x2, line + GATE_LINE / 2)])
 
 # ----------------------------------------------------------------------------
-# Input: Cin and rppd feeds
+# Source and drain buses
 # ----------------------------------------------------------------------------
-CIN_BOTTOM  = -55.0
+n_reach, p_reach = n_end + 0.12, p_end + 0.12
+p_inner = p_start - 0.12
+source_p = [(-p_reach, SRCP_BUS[0], p_reach, SRCP_BUS[1])]
+drain_p  = [(-p_reach, DRP_BUS[0], p_reach, DRP_BUS[1])]
+for side in (-1, 1):
+    x1, x2 = across(side, p_inner, p_reach)
+    source_p.append((x1, SRCP_BUS[0], x2, SRCN_BUS[1]))
+    drain_p.append((x1, DRN_BUS[0], x2, DRP_BUS[1]))
+sheet([(-n_reach, SRCN_BUS[0], n_reach, SRCN_BUS[1])], "m3", "m5")
+sheet([(-n_reach, DRN_BUS[0], n_reach, DRN_BUS[1])], "m3", "m5")
+sheet(source_p, "m3", "m5")
+sheet(drain_p, "m3", "m5")
+label("m5", "srcn", 0, sum(SRCN_BUS) / 2)
+label("m5", "srcp", 0, sum(SRCP_BUS) / 2)
+label("m5", "drn", 0, sum(DRN_BUS) / 2)
+label("m5", "drp", 0, sum(DRP_BUS) / 2)
+
+# ----------------------------------------------------------------------------
+# Gate lines and shields
+# ----------------------------------------------------------------------------
+# gp runs from the left Cin stack to the right M1P stub, gn from the right
+# Cin stack to the left M1N stub and a little beyond
+GATE_STACK  = 28.0
+SHIELD_SPAN = 20.1       # clears the rppd feeds beside the lines
+gp_end = p_segments[1].center + STUB / 2
+gn_end = n_segments[-1].center - STUB_N / 2 - GN_EXTRA
+sheet([(-GATE_STACK - 2.0, GP_LINE - GATE_LINE / 2, gp_end, GP_LINE + GATE_LINE / 2)], "m2", "m3")
+sheet([(gn_end, GN_LINE - GATE_LINE / 2, GATE_STACK + 2.0, GN_LINE + GATE_LINE / 2)], "m2", "m3")
+for y in (SHIELD_A, SHIELD_B, SHIELD_C):
+    box("m2", -SHIELD_SPAN, y - SHIELD / 2, SHIELD_SPAN, y + SHIELD / 2)
+for side in (-1, 1):
+    x = side * (SHIELD_SPAN - 0.25)
+    box("m1", x - 0.15, RING_Y, x + 0.15, SHIELD_A + SHIELD / 2)
+    for y in (SHIELD_A, SHIELD_B):
+        square("via1", x, y, 0.095)
+fill("via1", [(-SHIELD_SPAN, SHIELD_C - SHIELD / 2, SHIELD_SPAN, SHIELD_C + SHIELD / 2)])
+
+# ----------------------------------------------------------------------------
+# Guard ring around the M1 pair
+# ----------------------------------------------------------------------------
+# The ring takes in the buses and gate lines, so no Metal1 route has to
+# cross it. The cascode tie row is its upper side.
+tie(-ring_outer, RING_Y - RING / 2, ring_outer, RING_Y + RING / 2)
+for side in (-1, 1):
+    x1, x2 = across(side, ring_inner, ring_outer)
+    tie(x1, RING_Y + RING / 2, x2, CAS_TIE - 0.5)
+
+# ----------------------------------------------------------------------------
+# Input capacitors and feeds
+# ----------------------------------------------------------------------------
+CIN_INNER   = 22.5
 FEED_X      = 20.75
-FEED_BOTTOM = -58.5
+COMB_STRIP  = 1.5
+COMB_SLOT   = 0.6
+CIN_BOTTOM  = RING_Y - RING / 2 - 1.2 - CIN_SIDE
+comb_top    = CIN_BOTTOM + CIN_SIDE + 0.6
+feed_head   = RING_Y - RING / 2 - 0.8
+feed_bottom = feed_head - RFEED_LENGTH - 0.28
 for side, gate_line, name in ((-1, GP_LINE, "inp"), (1, GN_LINE, "inn")):
-    cin_left = 22.5 if side > 0 else -22.5 - CIN_SIDE
+    cin_left = CIN_INNER if side > 0 else -CIN_INNER - CIN_SIDE
     place("cmim", cin_left, CIN_BOTTOM, {"w": f"{CIN_SIDE}u", "l": f"{CIN_SIDE}u"})
     label("m5", name, cin_left + CIN_SIDE / 2, CIN_BOTTOM)
 
-    # top plate (gate) up to its gate line
-    stack(side * GATE_STACK, gate_line, "m2", "tm1")
-    box("tm1", side * GATE_STACK - 0.82, CIN_BOTTOM + CIN_SIDE - 1.0, side * GATE_STACK + 0.82, gate_line)
+    # top plate up to its gate line
+    x = side * GATE_STACK
+    box("tm1", x - 2.0, CIN_BOTTOM + CIN_SIDE - 1.0, x + 2.0, UPPER + 1.2)
+    pad = (x - 2.0, gate_line - 1.2, x + 2.0, gate_line + 1.2)
+    sheet([pad], "m3", "m5")
+    fill("topvia1", [pad])
 
-    # feed, gate end at the top
-    place("rppd", side * FEED_X - 0.25, FEED_BOTTOM,
+    # Metal1 comb under the input plate, joined at the spine end only, so
+    # it carries no loop current
+    x1, x2 = across(side, CIN_INNER, EDGE - 1.0)
+    y = CIN_BOTTOM - 0.6
+    while y + COMB_STRIP <= comb_top:
+        box("m1", x1, y, x2, y + COMB_STRIP)
+        y += COMB_STRIP + COMB_SLOT
+
+    # feed with gate end up
+    place("rppd", side * FEED_X - 0.25, feed_bottom,
           {"w": f"{RFEED_WIDTH}u", "l": f"{RFEED_LENGTH}u", "b": "0"})
-    head = FEED_BOTTOM + RFEED_LENGTH + 0.28
-    square("via1", side * FEED_X, head, 0.095)
-    box("m2", side * FEED_X - 0.2, head - 0.2, side * FEED_X + 0.2, gate_line + 0.2)
-    square("via1", side * FEED_X, FEED_BOTTOM - 0.28, 0.095)
+    square("via1", side * FEED_X, feed_head, 0.095)
+    box("m2", side * FEED_X - 0.2, feed_head - 0.2, side * FEED_X + 0.2, UPPER + GATE_LINE / 2)
+    square("via1", side * FEED_X, feed_bottom - 0.28, 0.095)
 
-box("m2", -FEED_X - 0.2, FEED_BOTTOM - 0.48, FEED_X + 0.2, FEED_BOTTOM - 0.08)
-label("m2", "vbias", 0, FEED_BOTTOM - 0.28)
-
-# ----------------------------------------------------------------------------
-# Neutralisation: Cn P (gp to drn) left, Cn N (gn to drp) right
-# ----------------------------------------------------------------------------
-# Both routes run the same Metal3 and Metal4 shapes, mirrored. Only the
-# landing vias differ, because drn and drp lie in adjacent bands.
-CN_BOTTOM = 8.0
-CN_INNER  = 2.5
-CN_STACK  = 8.8
-cn_mid_y  = CN_BOTTOM + CN_SIDE / 2
-for side, gate_line, drain_band in ((-1, GP_LINE, M1_DRN), (1, GN_LINE, M1_DRP)):
-    cn_left = CN_INNER if side > 0 else -CN_INNER - CN_SIDE
-    place("cmim", cn_left, CN_BOTTOM, {"w": f"{CN_SIDE}u", "l": f"{CN_SIDE}u"})
-    cn_mid_x = cn_left + CN_SIDE / 2
-
-    # top plate to the gate line on Metal4
-    stack(side * CN_STACK, cn_mid_y, "m4", "tm1")
-    box("tm1", side * (CN_STACK + 0.82), cn_mid_y - 0.82, cn_mid_x, cn_mid_y + 0.82)
-    box("m4", side * CN_STACK - 0.25, GN_LINE - 0.25, side * CN_STACK + 0.25, cn_mid_y)
-    stack(side * CN_STACK, gate_line, "m2", "m4")
-
-    # bottom plate to the drain band on Metal3
-    tab_y = CN_BOTTOM - 1.3
-    box("m5", cn_mid_x - 0.5, tab_y - 0.5, cn_mid_x + 0.5, CN_BOTTOM)
-    stack(cn_mid_x, tab_y, "m3", "m5")
-    box("m3", cn_mid_x - 0.25, M1_DRN - M1_BAND, cn_mid_x + 0.25, tab_y)
-    square("via2", cn_mid_x, drain_band, 0.095)
+box("m2", -FEED_X - 0.2, feed_bottom - 0.48, FEED_X + 0.2, feed_bottom - 0.08)
+label("m2", "vbias", 0, feed_bottom - 0.28)
 
 # ----------------------------------------------------------------------------
-# Cascode row: D, M3, M4, M2, M4, M3 per half
+# Neutralisation capacitors
 # ----------------------------------------------------------------------------
-CAS_SRC, CAS_VDD, CAS_OUT = 0.50, 1.90, 3.30
-CAS_BAND = 0.3
-VCAS_LINE, STEERB_LINE, STEER_LINE = CAS_Y - 1.3, CAS_Y - 2.1, CAS_Y - 2.9
+# Cn P joins gp to drn on the left and Cn N joins gn to drp on the right.
+# Both sit under the guard ring, so the gate side is short and the drain
+# side runs up on TopMetal1. The two routes are mirror images and differ
+# only in their landing vias.
+CN_X      = 3.0
+CN_DRAIN  = 8.0
+gate_y    = RING_Y - 1.6
+cn_top    = gate_y - 1.4
+cn_bottom = cn_top - CN_SIDE
+for side, gate_line, drain_bus in ((-1, GP_LINE, DRN_BUS), (1, GN_LINE, DRP_BUS)):
+    x = side * CN_X
+    place("cmim", x - CN_SIDE / 2, cn_bottom, {"w": f"{CN_SIDE}u", "l": f"{CN_SIDE}u"})
 
+    # gate side on Metal4
+    box("tm1", x - 0.82, cn_top - 0.5, x + 0.82, gate_y + 0.82)
+    stack(x, gate_y, "m4", "tm1")
+    box("m4", x - 0.3, gate_y, x + 0.3, UPPER + GATE_LINE / 2)
+    fill("via3", [(x - 0.3, gate_line - GATE_LINE / 2, x + 0.3, gate_line + GATE_LINE / 2)])
+
+    # drain side on TopMetal1
+    tab_y = cn_bottom + CN_SIDE / 2
+    box("m5", side * (CN_X + CN_SIDE / 2), tab_y - 0.5, side * (CN_DRAIN + 0.82), tab_y + 0.5)
+    stack(side * CN_DRAIN, tab_y, "m5", "tm1")
+    x1, x2 = sorted((side * CN_DRAIN - 0.82, side * CN_DRAIN + 0.82))
+    box("tm1", x1, tab_y, x2, DRP_BUS[1] - 0.1)
+    fill("topvia1", [(x1, drain_bus[0], x2, drain_bus[1])])
+
+# ----------------------------------------------------------------------------
+# Cascode row
+# ----------------------------------------------------------------------------
 cas_pitch = CAS_LENGTH + 0.38
 order = [("M3", M34_SEGMENT, STEER_LINE), ("M4", M34_SEGMENT, STEERB_LINE),
          ("M2", M2_FINGERS, VCAS_LINE), ("M4", M34_SEGMENT, STEERB_LINE),
          ("M3", M34_SEGMENT, STEER_LINE)]
+outputs, supplies = {}, {}
 for side in (-1, 1):
-    start = 0.5
+    start, spans = 0.5, []
     for name, fingers, line in order:
         width = 0.3 + fingers * cas_pitch
-        seg = Segment(mirrored(start, width, side), CAS_Y, CAS_FINGER, CAS_LENGTH, fingers)
+        seg = Segment(mirrored(start, width, side), CAS_Y, F2, CAS_LENGTH, fingers)
         seg.gate("bottom")
-        seg.taps(CAS_SRC, CAS_VDD if name == "M3" else CAS_OUT)
+        # M2 takes its drains on the even stripes, seven to six, which keeps
+        # both of its terminals under 1 ohm
+        drain_first = 0 if name == "M2" else 1
+        seg.sources(CASP_BUS[0] + 0.1, first=1 - drain_first)
+        seg.drains(OUT_SHEET[1] - 0.1, first=drain_first)
         box("m1", seg.center - 0.15, line - 0.25, seg.center + 0.15, CAS_Y - 0.23)
         square("via1", seg.center, line, 0.095)
-        start += width + SEGMENT_GAP
+        spans.append((name, seg.stripe(drain_first) - 0.17, seg.stripe(fingers - drain_first) + 0.17))
+        start += width + CAS_GAP
     width = 0.3 + DUMMY_FINGERS * cas_pitch
-    Segment(mirrored(start, width, side), CAS_Y, CAS_FINGER, CAS_LENGTH, DUMMY_FINGERS).tie(TAP_HIGH + 0.6)
+    Segment(mirrored(start, width, side), CAS_Y, F2, CAS_LENGTH, DUMMY_FINGERS).tie_off(y_to=CAS_TIE)
+    outputs[side] = (min(x for name, *pair in spans if name != "M3" for x in pair),
+                     max(x for name, *pair in spans if name != "M3" for x in pair))
+    supplies[side] = [tuple(sorted(pair)) for name, *pair in spans if name == "M3"]
+    casp = across(side, 0.38, start - CAS_GAP + 0.12)
+    sheet([(casp[0], CASP_BUS[0], casp[1], CASP_BUS[1])], "m3", "m5")
 
-# bands and gate lines
-for side, source, output in ((-1, "casp", "outp"), (1, "casn", "outn")):
-    box("m2", side * 0.5, CAS_Y + CAS_SRC - CAS_BAND, side * EDGE, CAS_Y + CAS_SRC + CAS_BAND)
-    box("m2", side * 0.5, CAS_Y + CAS_OUT - CAS_BAND, side * EDGE, CAS_Y + CAS_OUT + CAS_BAND)
-    label("m2", source, side * (EDGE - 0.3), CAS_Y + CAS_SRC)
-    label("m2", output, side * (EDGE - 0.3), CAS_Y + CAS_OUT)
-box("m2", -EDGE, CAS_Y + CAS_VDD - CAS_BAND, EDGE, CAS_Y + CAS_VDD + CAS_BAND)
-label("m2", "vdd", -EDGE + 0.3, CAS_Y + CAS_VDD)
+cas_edge = start + width
+plate_inner = sum(outputs[1]) / 2 - CTANK_SIDE / 2 - 0.6
+plate_outer = sum(outputs[1]) / 2 + CTANK_SIDE / 2 + 0.6
+tie(-cas_edge - 0.5, CAS_TIE - 0.5, cas_edge + 0.5, CAS_TIE + 0.5)
 for line, name in ((VCAS_LINE, "vcas"), (STEERB_LINE, "steer_b"), (STEER_LINE, "steer")):
     box("m2", -EDGE, line - 0.2, EDGE, line + 0.2)
     label("m2", name, -EDGE + 0.3, line)
+label("m3", "casp", sum(outputs[-1]) / 2, sum(CASP_BUS) / 2)
+label("m3", "casn", sum(outputs[1]) / 2, sum(CASP_BUS) / 2)
 
-# ----------------------------------------------------------------------------
-# Tank capacitors
-# ----------------------------------------------------------------------------
-TANK_BOTTOM = CAS_Y + 9.5
-TANK_INNER  = 34.5
-OUT_STACK   = 31.0
+# M3 drains to vdd
 for side in (-1, 1):
-    tank_left = TANK_INNER if side > 0 else -TANK_INNER - CTANK_SIDE
+    for x1, x2 in supplies[side]:
+        box("m3", x1, OUT_SHEET[0], x2, VDD_LINE[1])
+box("m2", -EDGE, VDD_LINE[0], cas_edge, VDD_LINE[1])
+box("m3", -cas_edge, VDD_LINE[0], cas_edge, VDD_LINE[1])
+fill("via2", [(-cas_edge, VDD_LINE[0], cas_edge, VDD_LINE[1])])
+label("m2", "vdd", -EDGE + 0.3, sum(VDD_LINE) / 2)
+
+# ----------------------------------------------------------------------------
+# Tank capacitors and their vss return
+# ----------------------------------------------------------------------------
+# Each tank sits over its half's output sheet, whose TopMetal1 runs
+# straight into the top plate. The Metal5 bottom plates are one sheet
+# across the axis, and the vss port is on the axis.
+tank_top = TANK_BOTTOM + CTANK_SIDE
+for side in (-1, 1):
+    x1, x2 = outputs[side]
+    middle = (x1 + x2) / 2
+    tank_left = middle - CTANK_SIDE / 2
     place("cmim", tank_left, TANK_BOTTOM, {"w": f"{CTANK_SIDE}u", "l": f"{CTANK_SIDE}u"})
+    sheet([(x1, OUT_SHEET[0], x2, OUT_SHEET[1])], "m3", "m5")
+    box("tm1", tank_left + 0.02, OUT_SHEET[0], tank_left + CTANK_SIDE - 0.02, TANK_BOTTOM + 1.0)
+    fill("topvia1", [(tank_left + 0.02, OUT_SHEET[0], tank_left + CTANK_SIDE - 0.02, OUT_SHEET[1])])
+    label("tm1", "outp" if side < 0 else "outn", middle, TANK_BOTTOM + CTANK_SIDE / 2)
 
-    # top plate to the output band
-    stack_y = TANK_BOTTOM + 1.5
-    box("m2", side * OUT_STACK - 0.2, CAS_Y + CAS_OUT, side * OUT_STACK + 0.2, stack_y)
-    stack(side * OUT_STACK, stack_y, "m2", "tm1")
-    box("tm1", side * (OUT_STACK - 0.82), stack_y - 0.82, side * (TANK_INNER + 1.0), stack_y + 0.82)
+# bottom plates joined across the axis
+join = (TANK_BOTTOM - 0.6, tank_top + 0.6)
+box("m5", -plate_inner, join[0], plate_inner, join[1])
+label("m5", "vss", 0, sum(join) / 2)
 
-    # bottom plate to vss at the tie row
-    tank_mid = tank_left + CTANK_SIDE / 2
-    box("m5", tank_mid - 0.5, TAP_HIGH, tank_mid + 0.5, TANK_BOTTOM)
-    stack(tank_mid, TAP_HIGH + 0.5, "m1", "m5")
+# ----------------------------------------------------------------------------
+# vss spines at both edges
+# ----------------------------------------------------------------------------
+# Every tie, shield, comb and dummy reaches the spines through metal.
+for side in (-1, 1):
+    x1, x2 = across(side, EDGE - 1.0, EDGE)
+    box("m1", x1, CIN_BOTTOM - 0.6, x2, tank_top + 0.6)
+    x1, x2 = across(side, ring_outer, EDGE - 1.0)
+    box("m1", x1, 1.7, x2, 2.7)
+    x1, x2 = across(side, cas_edge + 0.5, EDGE - 1.0)
+    box("m1", x1, CAS_TIE - 0.5, x2, CAS_TIE + 0.5)
+
+    # tank sheet down to the spine
+    x1, x2 = across(side, plate_outer - 0.1, EDGE)
+    box("m5", x1, tank_top - 2.4, x2, tank_top + 0.6)
+    x1, x2 = across(side, EDGE - 2.0, EDGE)
+    sheet([(x1, tank_top - 2.4, x2, tank_top + 0.6)], "m1", "m5")
 
 os.makedirs(os.path.dirname(OUTPUT), exist_ok=True)
 layout.write(OUTPUT)
