@@ -28,6 +28,7 @@ M1_GAP        = 1.2      # active to active, room for two gate links
 PN_GAP        = 2.4      # M1P to M1N, keeps the gp and gn links apart
 CAS_GAP       = 0.6      # active to active in the cascode row
 BUS_HEIGHT    = 2.75     # source and drain buses, Metal3 to Metal5
+BUS_GAP       = 1.5      # M1N bus to the M1P bus wrapped round it
 STRIP         = 0.21     # one via column on each source or drain stripe
 GATE_LINE     = 0.8      # gp and gn, Metal2 and Metal3
 SHIELD        = 0.4      # vss lines beside the gate lines
@@ -263,9 +264,9 @@ def across(side, x1, x2):
 # their ports on the axis.
 F1 = M1_FINGER
 SRCN_BUS = (-0.65 - BUS_HEIGHT, -0.65)
-SRCP_BUS = (SRCN_BUS[0] - 0.5 - BUS_HEIGHT, SRCN_BUS[0] - 0.5)
+SRCP_BUS = (SRCN_BUS[0] - BUS_GAP - BUS_HEIGHT, SRCN_BUS[0] - BUS_GAP)
 DRN_BUS  = (F1 + 0.65, F1 + 0.65 + BUS_HEIGHT)
-DRP_BUS  = (DRN_BUS[1] + 0.5, DRN_BUS[1] + 0.5 + BUS_HEIGHT)
+DRP_BUS  = (DRN_BUS[1] + BUS_GAP, DRN_BUS[1] + BUS_GAP + BUS_HEIGHT)
 
 # Gate lines between vss shields. gp takes the upper line, so the longer
 # gn stubs offset the longer gp line.
