@@ -1,7 +1,7 @@
 # ============================================================================
 # wiring.py  port-to-device wiring resistance of an extracted cell
 # ============================================================================
-# Usage: python layout/wiring.py SCHEMATIC MAGIC_RC_NETLIST [--cell lna_core]
+# Usage: python layout/wiring.py SCHEMATIC MAGIC_RC_NETLIST [--cell lna_core] [--figures]
 """Effective wiring resistance from each RF port to the devices on its net.
 
 Magic's resistance extraction splits a net into pieces named NET and
@@ -245,17 +245,51 @@ def table(schematic, extracted, cell):
     return rows
 
 
+def figures(rows):
+    """Budget figures: worst RF path, worst half difference, tank return.
+
+    The paths are the MOS terminals and tank plates on the RF port nets.
+    The Cn plates are left out, because Cn's own reactance is kohms.
+    """
+    paths = {(net, device): value for net, device, position, value, _ in rows
+             if net != "vss" and device != "all" and not device.startswith(("XCN", "XCIN"))
+             and not (net in dict(GATES) or net in dict(GATES).values())}
+    if not paths:
+        raise ValueError("no RF path in the table")
+    half = {(net, device[:-1]): value for (net, device), value in paths.items()}
+    differences = [abs(value - half[(negative, device)])
+                   for positive, negative in PAIRS
+                   for (net, device), value in half.items()
+                   if net == positive and (negative, device) in half]
+    if not differences:
+        raise ValueError("no pair of halves in the table")
+    plates = [value for net, device, _, value, _ in rows if net == "vss" and "-" in device]
+    if len(plates) != 1:
+        raise ValueError("no tank plate-to-plate figure in the table")
+    return {"rf_path_max_ohm": max(paths.values()),
+            "rf_path_difference_ohm": max(differences),
+            "tank_return_ohm": plates[0]}
+
+
 def main(argv=None):
     parser = argparse.ArgumentParser(description=__doc__)
     parser.add_argument("schematic")
     parser.add_argument("extracted")
     parser.add_argument("--cell", default="lna_core")
+    parser.add_argument("--figures", action="store_true",
+                        help="print only the budget figures as name = value")
     args = parser.parse_args(argv)
     try:
         rows = table(args.schematic, args.extracted, args.cell)
-    except (OSError, ValueError, np.linalg.LinAlgError) as error:
+        budget = figures(rows)
+    except (OSError, ValueError, KeyError, np.linalg.LinAlgError) as error:
         print(f"wiring.py: {error}", file=sys.stderr)
         return 1
+
+    if args.figures:
+        for name, value in budget.items():
+            print(f"{name} = {value:.4f} ohm")
+        return 0
 
     terminal = {0: "d", 1: "g", 2: "s", 3: "b", -1: "all"}
     print(f"{'net':<6} {'device':<12} {'terminal':<8} {'joined':>8} {'shared':>8}")
@@ -274,6 +308,9 @@ def main(argv=None):
                 other = by_key.get((negative, device))
                 if other is not None:
                     print(f"{positive + '/' + negative:<10} {device:<6} difference {abs(value - other):6.3f} ohm")
+    print()
+    for name, value in budget.items():
+        print(f"{name} = {value:.4f} ohm")
     return 0
 
 
