@@ -83,3 +83,24 @@ def test_garbled_resistor_fails(tmp_path):
     garbled.write_text(MAGIC.read_text().replace("Ra srcp srcp__n1 1", "Ra srcp srcp__n1 one"))
     with pytest.raises(ValueError, match="not a resistance"):
         wiring.table(SCHEMATIC, garbled, "cell")
+
+
+def test_budget_figures():
+    budget = wiring.figures(wiring.table(SCHEMATIC, MAGIC, "cell"))
+    assert budget["rf_path_max_ohm"] == pytest.approx(3.2)
+    assert budget["rf_path_difference_ohm"] == pytest.approx(0.2)
+    assert budget["tank_return_ohm"] == pytest.approx(4.0)
+
+
+def test_budget_worst_half_in_both_orders(tmp_path):
+    swapped = tmp_path / "swapped.spice"
+    swapped.write_text(MAGIC.read_text().replace("Ri casp casp__n1 3", "Ri casp casp__n1 3.5"))
+    budget = wiring.figures(wiring.table(SCHEMATIC, swapped, "cell"))
+    assert budget["rf_path_max_ohm"] == pytest.approx(3.5)
+    assert budget["rf_path_difference_ohm"] == pytest.approx(0.3)
+
+
+def test_budget_without_tank_plates_fails():
+    rows = [row for row in wiring.table(SCHEMATIC, MAGIC, "cell") if row[0] != "vss"]
+    with pytest.raises(ValueError, match="plate-to-plate"):
+        wiring.figures(rows)
