@@ -400,7 +400,153 @@ repairs. Open findings stand on signoff/pending.
      - The delay sits inside ddt as a charge.
      - iip3 bench at typ: a corner in 38 s with six runs at once.
 
-5. Runs
+5. Review of the drawn core's wiring
+------------------------------------
+
+The drawn core was read against its layout and run with Magic's resistance
+extraction of the same GDS by a reviewer who had no part in it. Each case
+below failed on that core (W1 to W14), or was met while repairing it (W15
+and W16). The runs named beside each fix are described in section 6.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 30 9 28 28
+
+   * - No.
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - W1
+     - The sign-off netlist held Magic's capacitance and no wiring
+       resistance. With it, 15.6 ohm lay between each output and its tank
+       capacitor, 14 to 23 ohm in the tank's vss return and 8.5 to 9.3 ohm
+       on srcp, srcn, drp and drn, and the high-range gain at typ fell from
+       28.4 to 16.7 dB.
+     - critical
+     - The RF wiring was redrawn on stacked buses, the tanks sit over their
+       outputs, and one Metal5 sheet joins the tank bottom plates. Every RF
+       port path is now 0.88 ohm or less.
+     - rows wiring_rf_path, wiring_halves and wiring_tank_return on the
+       extracted core (signoff/lna_core.toml), and ``make wiring``.
+   * - W2
+     - Neither configuration signed off the core with its resistance.
+     - critical
+     - Both take Magic's extraction with parasitics = "rc". layout/extracted.py
+       keeps the resistor network and ties each merged device at the joined
+       pieces of its fingers.
+     - signoff run on both configurations, tests/test_extracted.py (rc merge
+       with a known tie and known areas).
+   * - W3
+     - No document tabled the resistance of the RF paths.
+     - minor
+     - The extraction datasheet tables each path against its budget and the
+       c and rc forms at typ and slow_hot.
+     - doc/extraction.rst, sections 3.4 and 3.5.
+   * - W4
+     - No planted layout fault could be caught only by the resistance.
+     - moderate
+     - tank_join_strap draws the join of the tank plates as a 0.2 um strap.
+       It passes DRC and LVS and costs about 2 dB of gain, which no gain row
+       catches, so a wiring row judges it.
+     - faults group of signoff/lna_core.toml, caught by wiring_tank_return
+       (7.3 ohm against 1 ohm).
+   * - W5
+     - The gate edge was counted twice, by pre_layout = 1 and by Magic's
+       gate-to-own-source and drain capacitors (Cgg 204.5 against 197.2 fF),
+       and ad = as was given to every device.
+     - moderate
+     - Magic's capacitors between a merged device's gate and its own drain
+       and source are left out at pre_layout = 1, and areas are summed by
+       schematic terminal.
+     - make m1y (Cgg 197.2 fF, as the schematic), tests/test_extracted.py.
+   * - W6
+     - The match depended on the finger accounting. With signoff's own
+       per-finger netlist Sdd11 read -12.4 dB at typ and -7.9 dB with 40 fF
+       of pad metal.
+     - serious
+     - signoff/lna_core.toml keeps the per-finger rc netlist as a bracket
+       with rows of its own (gain at least 20 dB, Sdd11 at both pad ends).
+       The pad rows are not met (section 5.1).
+     - rows core_gain_high_fingers, core_sdd11_high_pad and
+       core_sdd11_low_pad, the last two on signoff/pending.
+   * - W7
+     - The match was not held with the board's Lg tolerance (40 fF of pad
+       metal with Lg 3 % low read -9.51 dB at fast_cold).
+     - moderate
+     - benches/board.spice has lg_tolerance, and the pad rows are repeated
+       with Lg 3 % low and high.
+     - rows sdd11_high_pad_lg and sdd11_low_pad_lg.
+   * - W8
+     - ``make typ`` exited 2 on a fresh machine after 11 minutes, because it
+       ran the schematic core, which misses the pad row by design.
+     - moderate
+     - make typ builds the core and its extraction and runs every bench on
+       them. VIEW=schematic runs the schematic and accepts only the pad-row
+       misses, and RANGE=low or high accepts only the other range's rows.
+     - make typ, make typ RANGE=low and make typ VIEW=schematic on a clean
+       clone.
+   * - W9
+     - The layout rule script flagged a 0.2 um line ending in a 0.6 um pad,
+       and counted an uncontacted P+ island as a substrate tie.
+     - moderate
+     - The run is taken only beside the wide part, and a tie counts only at
+       contacts under Metal1 on vss.
+     - tests/test_layout_rules.py, both cases in both orders.
+   * - W10
+     - The M1 pair had no guard ring, Cin lay over bare substrate and the
+       gate lines were unshielded.
+     - moderate
+     - A closed P+ ring around the M1 row, a vss comb under each Cin, vss
+       shields beside the gate lines and a gate stub per segment.
+     - signoff run signoff/lna_core.toml (DRC, LVS), make rules.
+   * - W11
+     - The pending list and the README said every part was built, but
+       lna_bias, lna_gsel and lna_decap are not drawn.
+     - minor
+     - Each undrawn block is a cell key on signoff/pending.
+     - signoff/pending, printed by make check.
+   * - W12
+     - The idd row says the reference current is included, but the benches
+       read i(vsup) alone.
+     - minor
+     - The op bench adds the current that the IP draws at iref, read through
+       a probe at the pin.
+     - op bench, row idd (7.57 mA at typ).
+   * - W13
+     - Wrong notes on the M1 headroom in lna_bias, the transistors' gsel
+       settling on the pending list and Cn in this review.
+     - minor
+     - Each note restated from the grid and the benches.
+     - doc/corners.rst (headroom), gsel bench.
+   * - W14
+     - Style slips, and iip3.py imported a bench reader from the package's
+       __main__.
+     - minor
+     - The bench readers moved to lagstep_lna.benches.
+     - tests (every post step imports from it).
+   * - W15
+     - The first redraw left 28 ohm between each Cin top plate and its M1
+       gate, through single via1s that Magic counts at 9 ohm each.
+     - serious
+     - Metal1 gate stubs landing through via arrays on Metal2 and Metal3
+       gate lines (about 4 ohm).
+     - ``make wiring`` (Cin top plate to M1 gate).
+   * - W16
+     - With the M1P buses wrapped round the M1N buses, drp and srcp carried
+       8 and 10 fF more than drn and srcn, and the halves differed by
+       0.12 dB and 0.78 deg at typ with no mismatch.
+     - moderate
+     - BALANCE_FIX
+     - sp bench, gain_imbalance_db and phase_imbalance_deg, and the
+       mismatch run of make corners.
+
+5.1 Match of the per-finger netlist
+~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
+
+BRACKET_TEXT
+
+6. Runs
 -------
 
 Sections 1 and 2 quote the first cut's ``signoff run signoff/lna.toml`` on

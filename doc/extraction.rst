@@ -10,11 +10,14 @@ Drawn core and extraction
 
 The core (lna_core) is drawn by layout/lna_core.py from the PDK's PCells
 nmos, cmim, rppd and ptap1, and ``make core`` writes build/gds/lna_core.gds
-in about 2 s. It measures 126.2 x 112.7 um (14224 um2 as signoff reports).
-Ld, Lis, Ls and Lg stay outside as lumped models, so drp, drn, casp, casn,
-srcp, srcn, outp and outn are ports on Metal2 at the core edge. The inputs
-inp and inn are labelled on the Metal5 plates of Cin, and vbias on the
-Metal2 line that joins the feeds at the bottom edge.
+in about 2 s. It measures 126.2 x 126.0 um (15899 um2 as signoff reports).
+Ld, Lis, Ls and Lg stay outside as lumped models, so their nets are ports
+placed where each inductor would attach. outp and outn are labelled on the
+TopMetal1 top plates of the tank capacitors, drp, drn, srcp and srcn on the
+axis of the M1 buses, casp and casn on the Metal3 cascode source buses, and
+vss on the Metal5 sheet that joins the tank bottom plates. The inputs inp
+and inn are labelled on the Metal5 plates of Cin, and vbias on the Metal2
+line that joins the feeds at the bottom edge.
 
 .. image:: lna_core_layout.png
 
@@ -24,40 +27,57 @@ whose gate, source and drain are tied to vss.
 ======================  ==========================================================
 Row                     Contents, left to right
 ======================  ==========================================================
-Input                   Cin P (40 x 40 um), RFP, RFN, Cin N
-Gate lines              gp and gn on Metal2, 2 um apart
+Input                   Cin P (40 x 40 um) over a vss comb, RFP, RFN, Cin N
+Neutralisation          Cn P left of the axis, Cn N right of it, below the ring
+Gate lines              gp and gn on Metal2 and Metal3, each between vss shields
 M1                      D, M1P 18, M1N 18, M1N 18, M1P 18, D (fingers of 4.44 um)
-Neutralisation          Cn P left of the axis, Cn N right of it
+M1 buses                sources below and drains above, Metal3 to Metal5
 Cascode gate lines      steer, steer_b and vcas on Metal2
 Cascodes                D, M3P, M4P, M2P, M4P, M3P, M3N, M4N, M2N, M4N, M3N, D
-Tank                    Ctank P and Ctank N at the top corners
+Tank                    Ctank P and Ctank N over their output sheets
 ======================  ==========================================================
 
-Every M1 finger is contacted at both ends. The M1 gate straps are joined by
-a Metal1 link at the outer edge of each M1P segment and on the axis between
-the M1N segments. The cascodes use 4 um unit fingers at L = 0.26 um, so
-M2:M3:M4 is exactly 1:3:3, and the halves of the cascode row, the tank and
-Cn are mirror images. The two Cn routes have the same Metal3 and Metal4
-shapes, mirrored, and differ only in the landing via, because drn and drp
-lie in adjacent Metal2 bands. Cin faces the input with its Metal5 plate.
-Substrate ties (ptap1 rows) run below the M1 row and above the cascode row.
+The RF paths are drawn so that no signal current flows through a thin
+strap or a tie row. Every source and drain stripe rises through via
+stacks to buses of stacked Metal3 to Metal5, and each tank capacitor sits
+over its own output sheet, which runs into its top plate on TopMetal1. The
+two tank bottom plates are one Metal5 sheet across the axis, which carries
+the differential tank current, and vss is labelled at its middle. The M1P
+buses wrap round the M1N buses with 1.5 um gaps between the halves.
 
-The M1 row carries four Metal2 bands over the actives, in the order srcp,
-drn, drp, srcn from the bottom. With the sources outside, no source band
-runs beside its own half's drain band past the row, and each band is as
-long as its partner on the other half. The gn line runs 14 um past its Cin
-stack, because the outer M1P segments see more fringe to the dummies, and
-the extra length brings gn level with gp.
+A closed P+ ring with Metal1 on it surrounds the M1 row, its buses and the
+gate lines. The tie row above the cascodes is its top side, and it is
+strapped to vss spines at both edges. Each M1 segment has its own Metal1
+gate stub at its middle, landing on its gate line through via arrays, and
+a gate link at each end, so every finger is contacted at both ends. A
+Metal1 comb tied to vss lies under each Cin, joined only at its edge so
+that no current loop forms. The cascodes use 4 um unit fingers at L =
+0.26 um, so M2:M3:M4 is exactly 1:3:3, and the halves of the cascode row,
+the tank and Cn are mirror images. The two Cn routes have the same shapes,
+mirrored, and differ only in the landing vias.
 
 2. Checks
 ---------
 
-``signoff run signoff/lna_core.toml --only drc,lvs,pex`` gives zero DRC
-errors in the PDK's deck, an LVS match (netgen: 32 devices and 18 nets on
-both sides), and a pex pass with 390.2 fF and 1447 resistors of wiring
-(parasitics = "rc"). The planted layout fault
-(tests/faults/cn_own_drain.patch) lands Cn P on drp, and on a scratch copy
-LVS then fails with a MIM bottom plate moved from drn to drp.
+``signoff run signoff/lna_core.toml`` gives zero DRC errors in the PDK's
+deck, an LVS match (16 devices and 16 ports), a pex pass on Magic's rc
+extraction, and catches the three planted layout faults listed below.
+
+=====================  ===============================================  =========================
+Fault                  Slip                                             Caught by
+=====================  ===============================================  =========================
+cn_own_drain           Cn P lands on its own half's drain               LVS
+cascode_tie_row_short  the tie row above the cascodes drawn short       make rules (LU.b)
+tank_join_strap        the tank plates joined by a 0.2 um Metal5 strap  row wiring_tank_return
+=====================  ===============================================  =========================
+
+The guard ring covers the M1 row, so the earlier fault that dropped the
+tie row below M1 no longer applies to the drawing. The tie row above the
+cascodes took its place as the slip that the PDK's LU.b passes and the
+project's own script catches. The tank strap passes DRC and LVS and costs
+about 2 dB of gain at typ, which no gain row catches, because the edge
+spines give the tank current a second path. Its plate-to-plate resistance
+rises from 0.19 to 7.3 ohm.
 
 3. Sign-off netlist
 -------------------
