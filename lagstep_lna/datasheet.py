@@ -20,7 +20,8 @@ from .tables import MeasureError, read_vectors, spice_number
 COMMAND = "make datasheet"
 CONFIG = "signoff/lna.toml"
 SIGNOFF = f"signoff run {CONFIG}"
-CORE_SIGNOFF = "signoff run signoff/lna_core.toml"
+CORE_CONFIG = "signoff/lna_core.toml"
+CORE_SIGNOFF = f"signoff run {CORE_CONFIG}"
 GRID = "make corners"
 IIP3 = "make iip3"
 EXTRACTION = "make extracted"
@@ -89,8 +90,16 @@ class Sources:
         return self.path("build/signoff/lna")
 
     @property
+    def core_run(self):
+        return self.path("build/signoff/lna_core")
+
+    @property
     def core_report(self):
-        return self.path("build/signoff/lna_core/report.json")
+        return self.core_run / "report.json"
+
+    @property
+    def core_config(self):
+        return self.path(CORE_CONFIG)
 
     @property
     def corners(self):
@@ -162,7 +171,7 @@ def read_figures(folder):
 class Run:
     """One signoff run of the IP: its rows, its bench folders and its netlists."""
 
-    def __init__(self, folder, config):
+    def __init__(self, folder, config, command=SIGNOFF):
         self.folder = Path(folder)
         self.report = read_json(self.folder / "report.json")
         for key in ("verdict", "checks"):
@@ -177,7 +186,7 @@ class Run:
         drawn, schematic = netlists(self.folder)
         self.drawn, self.schematic = drawn, schematic
         self.kind = "extracted" if "lna_core" in drawn else "schematic"
-        self.label = f"{self.kind}, {SIGNOFF}"
+        self.label = f"{self.kind}, {command}"
         self.limits = {}
         for entry in self.entries:
             self.limits.setdefault(entry["row"], entry["limit"])
@@ -208,6 +217,33 @@ class Run:
             if entry["row"] == name and len(words) > 1 and words[0] in self.corner_names:
                 found.add(" ".join(words[1:]))
         return found
+
+    def spec(self, name):
+        for part in self.config:
+            for row in part.get("spec", []):
+                if row["name"] == name:
+                    return row
+        raise MeasureError(f"{self.folder}: row {name} is not in the configuration")
+
+    def netlist(self):
+        """What the drawn core ran as: merged or per-finger extraction, or schematic."""
+        if self.kind != "extracted":
+            return "schematic core"
+        cells = [cell for part in self.config for cell in part.get("cell", [])
+                 if cell.get("name") == "lna_core"]
+        merged = any("extracted" in cell for cell in cells)
+        return "merged extracted core" if merged else "per-finger extracted core"
+
+    def at(self, name, **given):
+        """Row values by corner where each of the given conditions holds, such as cpad="40f"."""
+        wanted = {key: spice_number(str(value)) for key, value in given.items()}
+        for condition in sorted(self.conditions(name)):
+            words = dict(word.split("=", 1) for word in condition.split() if "=" in word)
+            if set(words) == set(wanted) and all(
+                    math.isclose(spice_number(words[key]), value, rel_tol=1e-6) for key, value in wanted.items()):
+                return self.row(name, condition)
+        shown = " ".join(f"{key}={value}" for key, value in given.items())
+        raise MeasureError(f"{self.folder}/spec/values.csv: row {name} has no value at {shown}")
 
     def missed(self, name):
         return any(not entry["met"] for entry in self.entries if entry["row"] == name)
@@ -565,7 +601,8 @@ def section_description(run, readme):
         "not move. In the low range three quarters of the signal current go to the supply, "
         "a 12 dB step. Every figure is untrimmed.")
     lines += [""]
-    core = "from its extracted layout" if run.kind == "extracted" else "from its schematic"
+    core = ("from its extracted layout, wiring resistance included" if run.kind == "extracted"
+            else "from its schematic")
     lines += paragraph(
         "Every figure below names the run that made it and is labelled model, schematic or "
         f"extracted. In {SIGNOFF} the core lna_core is simulated {core}, and "
@@ -584,7 +621,47 @@ def deck_value(deck, pattern, what):
     return match.group(1)
 
 
-def section_ports(run):
+def tolerances(run, name):
+    """Off-chip Lg factors a row is run at, from its configuration."""
+    given = run.spec(name).get("at", {}).get("lg_tolerance")
+    factors = given if isinstance(given, list) else [given] if given is not None else []
+    if not factors:
+        raise MeasureError(f"{run.folder}: row {name} is run at no lg_tolerance")
+    return [float(factor) for factor in factors]
+
+
+def lg_text(factor):
+    if factor is None:
+        return "nominal"
+    percent = (factor - 1) * 100
+    return f"{abs(percent):g} % {'low' if percent < 0 else 'high'}" if percent else "nominal"
+
+
+def pad_rows(run, core_run, pads):
+    """Worst Sdd11 at each pad end, with Lg nominal and off by its tolerance, on both core netlists."""
+    cases = []
+    for mode in RANGES:
+        for pad in pads:
+            metal = pad.split("=", 1)[1]
+            cases.append((run, f"sdd11_{mode}_pad", mode, metal, None))
+            for factor in tolerances(run, f"sdd11_{mode}_pad_lg"):
+                cases.append((run, f"sdd11_{mode}_pad_lg", mode, metal, factor))
+            cases.append((core_run, f"core_sdd11_{mode}_pad", mode, metal, None))
+    body = []
+    for source, name, mode, metal, factor in cases:
+        given = {"cpad": metal} if factor is None else {"cpad": metal, "lg_tolerance": factor}
+        values = source.at(name, **given)
+        limit = source.limits[name]
+        corner, value = worst(values, limit)
+        if "typ" not in values:
+            raise MeasureError(f"{source.folder}/spec/values.csv: row {name} has no value at typ")
+        worst_text = f"{with_unit(value, 'dB')}, {corner}" + (", MISSED" if source.missed(name) else "")
+        body.append([f"{mode.capitalize()} range, {spice_number(metal) * 1e15:g} fF", lg_text(factor),
+                     source.netlist(), limit_text(limit, "dB"), with_unit(values["typ"], "dB"), worst_text])
+    return body
+
+
+def section_ports(run, core_run):
     deck_path = need(run.bench_folder("sp", "typ") / "run.sp")
     deck = deck_path.read_text()
     ports = deck_value(deck, r"^\.subckt lna (.*)$", "subcircuit lna").split()
@@ -620,19 +697,15 @@ def section_ports(run):
          ["ESD", "diodevdd_2kv to vdd, diodevss_2kv to vss"]])
     lines += [""]
     lines += paragraph(
-        "The pad metal may lie anywhere in the allowed range with the same Lg. The next "
-        "table gives the worst Sdd11 over 2.40 to 2.50 GHz at both ends of the range "
-        f"({run.label}). A pad outside the range needs Lg retuned.")
+        "The pad metal may lie anywhere in the allowed range with the same Lg, and Lg may "
+        "be off by the tolerance in the Lg column. The next table gives the worst Sdd11 "
+        f"over 2.40 to 2.50 GHz at both ends of the pad range. Rows on the {run.netlist()} come from "
+        f"{run.label}, with Lg nominal and off by its tolerance (lg_tolerance of the board). "
+        f"Rows on the {core_run.netlist()} come from {core_run.label}, with Lg nominal. A "
+        "pad outside the range needs Lg retuned.")
     lines += [""]
-    body = []
-    for mode in RANGES:
-        row = f"sdd11_{mode}_pad"
-        for pad, metal in zip(pads, pad_range):
-            values = run.row(row, pad)
-            corner, value = worst(values, run.limits[row])
-            body.append([f"{mode.capitalize()} range, {metal:g} fF", limit_text(run.limits[row], "dB"),
-                         with_unit(values["typ"], "dB"), f"{with_unit(value, 'dB')}, {corner}"])
-    lines += simple_table(["Range and pad metal", "Specification", "Typical", "Worst corner"], body)
+    lines += simple_table(["Range and pad metal", "Lg", "Netlist", "Specification", "Typical",
+                           "Worst corner"], pad_rows(run, core_run, pads))
     return lines
 
 
@@ -688,7 +761,8 @@ def section_bias(run):
         "The bias block mirrors the 100 uA reference into the M1 gate bias vbias and the "
         "cascode gate vcas. The reference and the supply may come up in either order. The "
         "power_sequence bench ramps the supply in 20 ns and in 100 us with the reference "
-        "1 us before, together with and 1 us after the supply. The table gives the bias "
+        "1 us before, together with and 1 us after the supply. Both supply currents include "
+        "the reference current drawn at iref. The table gives the bias "
         f"figures ({run.label}).")
     lines += [""]
     body = [row_line(run, "idd", "Supply current, high range", "mA")]
@@ -754,7 +828,8 @@ def section_electrical(run, grid, grid_kind):
     lines = heading(5, "Electrical characteristics")
     lines += paragraph(
         "Gain is the mixer-input voltage over half the source EMF, with the mixer load in "
-        "place. Sdd11, K and delta use 100 ohm differential ports. Each table gives the "
+        "place. The supply current includes the reference current drawn at iref. Sdd11, K "
+        "and delta use 100 ohm differential ports. Each table gives the "
         "typical value and the worst of the four sign-off corners, both "
         f"{run.label}, and the worst of the corner grid ({grid_kind}, {GRID}).")
     titles = {"high": "High range (gsel at vdd)", "low": "Low range (gsel at vss)",
@@ -927,7 +1002,26 @@ def section_mismatch(run):
     return lines
 
 
-def section_layout(capacitance, area, checks, magic_path):
+WIRING = (
+    ("wiring_rf_path", "Largest resistance, RF port to a device on its net"),
+    ("wiring_halves", "Largest difference between the halves of a port path"),
+    ("wiring_tank_return", "Tank return, between the two bottom plates"),
+)
+
+
+def wiring_rows(core_run):
+    """Limit, value and status of each wiring row of the core run."""
+    body = []
+    for name, title in WIRING:
+        values = core_run.row(name)
+        limit = core_run.limits[name]
+        corner, value = worst(values, limit)
+        body.append([title, limit_text(limit, "ohm"), with_unit(value, "ohm"),
+                     "MISSED" if core_run.missed(name) else "met"])
+    return body
+
+
+def section_layout(capacitance, area, checks, magic_path, core_run):
     width, height = area
     status, verdict = checks
     lines = heading(12, "Layout")
@@ -941,10 +1035,25 @@ def section_layout(capacitance, area, checks, magic_path):
     lines += simple_table(["Check", "Status"], [[name, text] for name, text in status.items()])
     lines += [""]
     lines += paragraph(
+        "Both sign-off runs simulate the drawn core with the wiring resistance of Magic's "
+        f"extraction. {SIGNOFF} uses the merged netlist build/pex/lna_core.spice of "
+        "layout/extracted.py, in which the fingers of each device are merged into its "
+        "schematic device and tied into Magic's resistor network. "
+        f"{CORE_SIGNOFF} uses signoff's own extraction with one device a finger, which "
+        "brackets the merged netlist with less gate resistance and capacitance.")
+    lines += [""]
+    lines += paragraph(
+        "The resistance of the RF paths is given in the next table, read from the resistor "
+        f"network of the per-finger netlist by the wiring bench ({core_run.label}). No "
+        "process, supply or temperature corner changes it, so one value is given.")
+    lines += [""]
+    lines += simple_table(["Path", "Specification", "Value", "Status"], wiring_rows(core_run))
+    lines += [""]
+    lines += paragraph(
         "The extracted capacitance of each net is compared with the budget of the layout "
         "plan in the next table, per side, wiring and device fringe together "
-        f"(extracted, {EXTRACTION}, {magic_path}). The match, gain and step were retuned on "
-        "the extracted core, so the nets over budget are absorbed in Ls and Cn.")
+        f"(extracted, {EXTRACTION}, {magic_path}). Both sign-off runs simulate the "
+        "capacitance as drawn, whether or not a net is within its budget.")
     lines += [""]
     body = []
     for key, title, positive, negative in capacitance:
@@ -967,18 +1076,19 @@ def read_pending(path):
     return rows
 
 
-def section_not_run(run, pending):
+def section_not_run(run, pending, core_run):
     lines = heading(13, "Items not run")
     lines += paragraph("The items below are open or were not run in the sign-off runs, each for "
                        "the reason given.")
     lines += [""]
     body = []
-    for entry in run.entries:
-        if entry["value"] is None:
-            status = entry["status"].replace("(", "").replace(")", "")
-            body.append([entry["row"], f"no value in {SIGNOFF}, {status}"])
-    for check in run.report.get("not_run", []):
-        body.append([f"check {check}", f"not run in {SIGNOFF}"])
+    for source, command in ((run, SIGNOFF), (core_run, CORE_SIGNOFF)):
+        for entry in source.entries:
+            if entry["value"] is None:
+                status = entry["status"].replace("(", "").replace(")", "")
+                body.append([entry["row"], f"no value in {command}, {status}"])
+        for check in source.report.get("not_run", []):
+            body.append([f"check {check}", f"not run in {command}"])
     for key, reason in pending:
         body.append([key, reason])
     body.append(["P1dB, high range", f"the sign-off runs give the low range alone; {IIP3} gives "
@@ -1154,6 +1264,7 @@ def build(sources, output):
     gains = model_gains(run)
     area = core_area(sources.gds)
     checks = core_checks(sources.core_report)
+    core_run = Run(need(sources.core_run), need(sources.core_config), CORE_SIGNOFF)
     capacitance = capacitance_table(wiring, mims, lambda width, length: mim_femtofarad(
         sources.pdk_models, width, length))
     pending = read_pending(sources.pending)
@@ -1165,7 +1276,7 @@ def build(sources, output):
         "=====================",
     ]
     lines += section_description(run, sources.readme)
-    lines += section_ports(run)
+    lines += section_ports(run, core_run)
     lines += section_conditions(run)
     lines += section_bias(run)
     lines += section_electrical(run, grid, grid_kind)
@@ -1175,8 +1286,8 @@ def build(sources, output):
     lines += section_settling(run)
     lines += section_mismatch(run)
     lines += section_model(run, gains, PLOTS["model"])
-    lines += section_layout(capacitance, area, checks, "build/pex/lna_core.magic.spice")
-    lines += section_not_run(run, pending)
+    lines += section_layout(capacitance, area, checks, "build/pex/lna_core.magic.spice", core_run)
+    lines += section_not_run(run, pending, core_run)
     text = "\n".join(lines) + "\n"
 
     output.mkdir(parents=True, exist_ok=True)

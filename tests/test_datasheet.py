@@ -87,6 +87,12 @@ min     = -18
 unit    = "dBm"
 stretch = true
 about   = "input 1 dB compression, low range"
+
+[[cell]]
+name       = "lna_core"
+layout     = "build/gds/{cell}.gds"
+extracted  = "build/pex/lna_core.spice"
+parasitics = "rc"
 """
 
 TABLE = """| Row | Limit | Worst | Unit | Where | Least | Greatest | Status |
@@ -104,6 +110,149 @@ sdd11_high,typ,-18.7034,dB,schematic
 p1db_low,typ,-7.91039,dBm,schematic
 p1db_low,slow_hot,-8.73348,dBm,schematic
 """
+
+
+# ----------------------------------------------------------------------------
+# Pad, Lg and wiring rows of both sign-off runs
+# ----------------------------------------------------------------------------
+# Known answers by (row, condition): the typical value and the slow_hot
+# value, which is the worst of the two in every case.
+PAD_VALUES = {
+    ("sdd11_high_pad", "cpad=40f"): (-12.0, -10.5),
+    ("sdd11_high_pad", "cpad=110f"): (-13.0, -11.5),
+    ("sdd11_low_pad", "cpad=40f"): (-11.8, -10.2),
+    ("sdd11_low_pad", "cpad=110f"): (-12.8, -11.2),
+    ("sdd11_high_pad_lg", "cpad=40f lg_tolerance=0.97"): (-10.9, -9.6),
+    ("sdd11_high_pad_lg", "cpad=40f lg_tolerance=1.03"): (-14.1, -12.3),
+    ("sdd11_high_pad_lg", "cpad=110f lg_tolerance=0.97"): (-12.6, -11.0),
+    ("sdd11_high_pad_lg", "cpad=110f lg_tolerance=1.03"): (-13.4, -12.0),
+    ("sdd11_low_pad_lg", "cpad=40f lg_tolerance=0.97"): (-10.7, -9.4),
+    ("sdd11_low_pad_lg", "cpad=40f lg_tolerance=1.03"): (-13.9, -12.1),
+    ("sdd11_low_pad_lg", "cpad=110f lg_tolerance=0.97"): (-12.4, -10.8),
+    ("sdd11_low_pad_lg", "cpad=110f lg_tolerance=1.03"): (-13.2, -11.8),
+}
+
+CORE_PAD_VALUES = {
+    ("core_sdd11_high_pad", "cpad=40f"): (-9.8, -9.2),
+    ("core_sdd11_high_pad", "cpad=110f"): (-11.5, -10.1),
+    ("core_sdd11_low_pad", "cpad=40f"): (-9.6, -9.1),
+    ("core_sdd11_low_pad", "cpad=110f"): (-11.3, -9.9),
+}
+
+# The wiring bench prints the same at every corner
+WIRING_VALUES = {
+    "wiring_rf_path": 0.62,
+    "wiring_halves": 0.043,
+    "wiring_tank_return": 0.35,
+}
+
+PAD_ROWS = """
+[[spec]]
+name   = "{name}"
+figure = "sp.sdd11_{mode}_db"
+max    = -9
+unit   = "dB"
+at     = {at}
+about  = "worst Sdd11, {mode} range, {about}"
+"""
+
+WIRING_ROWS = """
+[[spec]]
+name   = "wiring_rf_path"
+figure = "wiring.rf_path_max_ohm"
+max    = 1
+unit   = "ohm"
+cell   = "lna_core"
+about  = "largest resistance from an RF port to a device on its net"
+
+[[spec]]
+name   = "wiring_halves"
+figure = "wiring.rf_path_difference_ohm"
+max    = 0.2
+unit   = "ohm"
+cell   = "lna_core"
+about  = "largest difference between the halves of one RF port path"
+
+[[spec]]
+name   = "wiring_tank_return"
+figure = "wiring.tank_return_ohm"
+max    = 1
+unit   = "ohm"
+cell   = "lna_core"
+about  = "resistance between the two tank bottom plates"
+"""
+
+CORE_CONFIG = CONFIG.split("[[spec]]")[0] + """
+[[cell]]
+name       = "lna_core"
+layout     = "build/gds/{cell}.gds"
+parasitics = "rc"
+"""
+
+
+def pad_config(names):
+    text = ""
+    for name in names:
+        mode = "high" if "_high_" in name else "low"
+        if name.endswith("_lg"):
+            at, about = '{cpad = ["40f", "110f"], lg_tolerance = [0.97, 1.03]}', "pad ends, Lg 3% off"
+        else:
+            at, about = '{cpad = ["40f", "110f"]}', "pad ends"
+        text += PAD_ROWS.format(name=name, mode=mode, at=at, about=f"{about}, {name}")
+    return text
+
+
+def rows_text(config_text, values, empty=()):
+    """table.md and values.csv lines of rows with known values by (row, condition)."""
+    import tomllib
+
+    rows = {row["name"]: row for row in tomllib.loads(config_text)["spec"]}
+    table, lines, done = "", "", set()
+    for (name, condition), (typical, slow_hot) in values.items():
+        unit = rows[name]["unit"]
+        for corner, value in (("typ", typical), ("slow_hot", slow_hot)):
+            lines += f"{name},{corner} {condition}".rstrip() + f",{value},{unit},layout\n"
+        if name not in done:
+            done.add(name)
+            table += (f"| {rows[name]['about']} | at most {rows[name]['max']:g} | {slow_hot} | {unit} "
+                      f"| slow_hot | {min(typical, slow_hot)} | {max(typical, slow_hot)} | met |\n")
+    for name in empty:
+        table += f"| {rows[name]['about']} | at most {rows[name]['max']:g} |  | {rows[name]['unit']} |  |  |  | no value |\n"
+    return table, lines
+
+
+def write_run(folder, config_path, config_text, table, values):
+    (folder / "spec").mkdir(parents=True, exist_ok=True)
+    (folder / "netlists").mkdir(exist_ok=True)
+    (folder / "netlists" / "lna_core.spice").write_text("*\n")
+    (folder / "netlists" / "lna_bias.schematic.spice").write_text("*\n")
+    (folder / "report.json").write_text(json.dumps({"verdict": "OPEN", "checks": {}, "figures": {}}))
+    (folder / "spec" / "table.md").write_text(table)
+    (folder / "spec" / "values.csv").write_text(values)
+    config_path.write_text(config_text)
+
+
+def pad_run(tmp_path, drop=()):
+    """The IP run with its pad and Lg rows; drop leaves (row, condition) values out."""
+    config = CONFIG + pad_config(["sdd11_high_pad", "sdd11_low_pad", "sdd11_high_pad_lg", "sdd11_low_pad_lg"])
+    table, values = rows_text(config, {key: value for key, value in PAD_VALUES.items() if key not in drop})
+    folder = tmp_path / "build" / "signoff" / "lna"
+    write_run(folder, tmp_path / "lna.toml", config, TABLE + table, VALUES + values)
+    return datasheet.Run(folder, tmp_path / "lna.toml")
+
+
+def core_run(tmp_path, empty=()):
+    """The drawn core's own run with its pad and wiring rows; empty rows have no value."""
+    config = CORE_CONFIG + pad_config(["core_sdd11_high_pad", "core_sdd11_low_pad"]) + WIRING_ROWS
+    known = dict(CORE_PAD_VALUES)
+    known.update({(name, ""): (value, value) for name, value in WIRING_VALUES.items()})
+    table, values = rows_text(config, {key: value for key, value in known.items() if key[0] not in empty},
+                              empty)
+    folder = tmp_path / "build" / "signoff" / "lna_core"
+    header = "".join(TABLE.splitlines(keepends=True)[:2])
+    write_run(folder, tmp_path / "lna_core.toml", config, header + table,
+              "row,where,value,unit,netlist\n" + values)
+    return datasheet.Run(folder, tmp_path / "lna_core.toml", datasheet.CORE_SIGNOFF)
 
 
 def small_run(tmp_path, drawn=True):
@@ -372,3 +521,62 @@ def test_mim_from_the_kit_terms():
     assert datasheet.mim_femtofarad(folder, 2.5, 2.5) == pytest.approx(9.775, abs=1e-3)
     with pytest.raises(MeasureError, match="cornerCAP.lib: missing"):
         datasheet.mim_femtofarad("/nonexistent", 2.5, 2.5)
+
+
+# ----------------------------------------------------------------------------
+# Pad, Lg and wiring tables
+# ----------------------------------------------------------------------------
+PADS = ["cpad=40f", "cpad=110f"]
+
+
+def test_pad_and_lg_rows_land_by_netlist(tmp_path):
+    run, core = pad_run(tmp_path), core_run(tmp_path)
+    assert run.netlist() == "merged extracted core"
+    assert core.netlist() == "per-finger extracted core"
+    assert core.label == "extracted, signoff run signoff/lna_core.toml"
+    body = datasheet.pad_rows(run, core, PADS)
+    assert len(body) == 2 * 2 * 4
+    assert body[:4] == [
+        ["High range, 40 fF", "nominal", "merged extracted core", "at most -9 dB", "-12.0 dB", "-10.5 dB, slow_hot"],
+        ["High range, 40 fF", "3 % low", "merged extracted core", "at most -9 dB", "-10.9 dB", "-9.60 dB, slow_hot"],
+        ["High range, 40 fF", "3 % high", "merged extracted core", "at most -9 dB", "-14.1 dB", "-12.3 dB, slow_hot"],
+        ["High range, 40 fF", "nominal", "per-finger extracted core", "at most -9 dB", "-9.80 dB", "-9.20 dB, slow_hot"],
+    ]
+    assert body[-1] == ["Low range, 110 fF", "nominal", "per-finger extracted core", "at most -9 dB",
+                        "-11.3 dB", "-9.90 dB, slow_hot"]
+
+
+def test_missing_lg_value_fails(tmp_path):
+    run = pad_run(tmp_path, drop=[("sdd11_low_pad_lg", "cpad=110f lg_tolerance=1.03")])
+    with pytest.raises(MeasureError, match="row sdd11_low_pad_lg has no value at cpad=110f lg_tolerance=1.03"):
+        datasheet.pad_rows(run, core_run(tmp_path), PADS)
+
+
+def test_core_pad_row_without_value_fails(tmp_path):
+    core = core_run(tmp_path, empty=["core_sdd11_high_pad"])
+    with pytest.raises(MeasureError, match="row core_sdd11_high_pad has no value at cpad=40f"):
+        datasheet.pad_rows(pad_run(tmp_path), core, PADS)
+
+
+def test_wiring_rows_land_with_limits(tmp_path):
+    core = core_run(tmp_path)
+    assert datasheet.wiring_rows(core) == [
+        ["Largest resistance, RF port to a device on its net", "at most 1 ohm", "0.620 ohm", "met"],
+        ["Largest difference between the halves of a port path", "at most 0.2 ohm", "0.0430 ohm", "met"],
+        ["Tank return, between the two bottom plates", "at most 1 ohm", "0.350 ohm", "met"],
+    ]
+    capacitance = [("gate", "gp, gn", 8.0, 8.2)]
+    lines = datasheet.section_layout(capacitance, (120.0, 90.0), ({"drc": "passed"}, "OPEN"),
+                                     "build/pex/lna_core.magic.spice", core)
+    text = " ".join(" ".join(lines).split())
+    assert "Both sign-off runs simulate the drawn core with the wiring resistance" in text
+    assert "(extracted, signoff run signoff/lna_core.toml)" in text
+    assert "0.0430 ohm" in text and "retuned" not in text
+
+
+@pytest.mark.parametrize("name", list(WIRING_VALUES))
+def test_missing_wiring_row_fails(tmp_path, name):
+    core = core_run(tmp_path, empty=[name])
+    with pytest.raises(MeasureError, match=f"values.csv: row {name} has no value"):
+        datasheet.wiring_rows(core)
+
