@@ -40,8 +40,17 @@ def subcircuit(text, name):
     return ports, lines
 
 
+def net(node):
+    """Net of a node; Magic's resistance extraction names a net's pieces NET__*."""
+    return node.lower().split("__", 1)[0]
+
+
 def instances(lines):
-    """Subcircuit instances (X) and plain capacitors (C) of a body."""
+    """Subcircuit instances (X) and plain capacitors (C) of a body, on their nets.
+
+    The wiring resistance between the pieces of a net is left out, so a
+    block run sees each device on its whole net.
+    """
     found = []
     for line in lines:
         fields = line.split()
@@ -53,10 +62,10 @@ def instances(lines):
                 if "=" in field:
                     key, value = field.split("=", 1)
                     parameters[key.lower()] = value
-            found.append(Instance(fields[0], [node.lower() for node in plain[:-1]],
+            found.append(Instance(fields[0], [net(node) for node in plain[:-1]],
                                   plain[-1].lower(), parameters, line))
         elif head.startswith("c") and len(fields) >= 4:
-            found.append(Instance(fields[0], [fields[1].lower(), fields[2].lower()],
+            found.append(Instance(fields[0], [net(fields[1]), net(fields[2])],
                                   "capacitor", {"c": fields[3]}, line))
     return found
 
