@@ -28,6 +28,9 @@ M1_GAP        = 1.2      # active to active, room for two gate links
 PN_GAP        = 2.4      # M1P to M1N, keeps the gp and gn links apart
 CAS_GAP       = 0.6      # active to active in the cascode row
 BUS_HEIGHT    = 2.75     # source and drain buses, Metal3 to Metal5
+SRCN_HEIGHT   = 3.1      # inner buses taller, room for their balance plates
+DRN_HEIGHT    = 3.6
+SRCP_HEIGHT   = 2.4      # srcp bar lower by as much, so the gate lines stay put
 BUS_GAP       = 1.5      # M1N bus to the M1P bus wrapped round it
 STRIP         = 0.21     # one via column on each source or drain stripe
 GATE_LINE     = 0.8      # gp and gn, Metal2 and Metal3
@@ -35,7 +38,6 @@ SHIELD        = 0.4      # vss lines beside the gate lines
 SHIELD_GAP    = 1.0
 STUB          = 0.8      # Metal1 from gp to an M1P segment
 STUB_N        = 1.5      # gn stubs are longer, so wider for the same ohms
-GN_EXTRA      = 0.8      # gn line past its last stub, balances gp and gn
 RING          = 0.5      # P+ guard ring
 
 OUTPUT = os.path.join(os.environ.get("CORE_BUILD", "build/gds"), "lna_core.gds")
@@ -263,9 +265,9 @@ def across(side, x1, x2):
 # next to the row, and the srcp and drp buses wrap round them to reach
 # their ports on the axis.
 F1 = M1_FINGER
-SRCN_BUS = (-0.65 - BUS_HEIGHT, -0.65)
-SRCP_BUS = (SRCN_BUS[0] - BUS_GAP - BUS_HEIGHT, SRCN_BUS[0] - BUS_GAP)
-DRN_BUS  = (F1 + 0.65, F1 + 0.65 + BUS_HEIGHT)
+SRCN_BUS = (-0.65 - SRCN_HEIGHT, -0.65)
+SRCP_BUS = (SRCN_BUS[0] - BUS_GAP - SRCP_HEIGHT, SRCN_BUS[0] - BUS_GAP)
+DRN_BUS  = (F1 + 0.65, F1 + 0.65 + DRN_HEIGHT)
 DRP_BUS  = (DRN_BUS[1] + BUS_GAP, DRN_BUS[1] + BUS_GAP + BUS_HEIGHT)
 
 # Gate lines between vss shields. gp takes the upper line, so the longer
@@ -352,14 +354,53 @@ label("m5", "drn", 0, sum(DRN_BUS) / 2)
 label("m5", "drp", 0, sum(DRP_BUS) / 2)
 
 # ----------------------------------------------------------------------------
+# Balance plates under the inner buses
+# ----------------------------------------------------------------------------
+# The srcp and drp buses wrap round srcn and drn and see more vss. Each
+# inner bus therefore carries a dummy load: a Metal1 plate of its own net
+# under a vss Metal2 plate, joined to the bus by a via column at each end.
+# The plates are held back from the gn straps and clear the gn stubs,
+# because coupling to gn would unbalance the gate nets instead.
+PLATE_EDGE  = 0.3        # from the outer edge of the bus
+PLATE_STRAP = 1.5        # from the drn bus edge on the gn strap side
+SRCN_STRAP  = 0.6        # the same on the srcn bus
+PLATE_CLEAR = 0.6        # own Metal1 to a gn stub
+ISLAND      = 0.4
+
+
+def balance(spans, y1, y2, vss_y):
+    """Own-net Metal1 spans under vss Metal2, vss lines run to height vss_y."""
+    for x1, x2 in spans:
+        box("m1", x1, y1, x2, y2)
+    islands = [(x1, x1 + ISLAND) for x1, _ in spans] + [(x2 - ISLAND, x2) for _, x2 in spans]
+    for x1, x2 in islands:
+        box("m2", x1, y1, x2, y2)
+        column("via1", (x1 + x2) / 2, y1, y2)
+        column("via2", (x1 + x2) / 2, y1, y2)
+    for x1, x2 in spans:
+        left, right = x1 + ISLAND + 0.3, x2 - ISLAND - 0.3
+        box("m2", left, y1, right, y2)
+        middle = (left + right) / 2
+        box("m2", middle - 0.1, min(y1, vss_y), middle + 0.1, max(y2, vss_y))
+
+
+plate_x = n_reach - PLATE_EDGE
+stub_x = n_segments[1].center, STUB_N / 2 + PLATE_CLEAR
+balance([(-plate_x, -stub_x[0] - stub_x[1]), (-stub_x[0] + stub_x[1], stub_x[0] - stub_x[1]),
+         (stub_x[0] + stub_x[1], plate_x)],
+        SRCN_BUS[0] + PLATE_EDGE, SRCN_BUS[1] - SRCN_STRAP, SHIELD_A)
+balance([(-plate_x, plate_x)], DRN_BUS[0] + PLATE_STRAP, DRN_BUS[1] - PLATE_EDGE, CAS_TIE)
+square("via1", 0, CAS_TIE, 0.095)
+
+# ----------------------------------------------------------------------------
 # Gate lines and shields
 # ----------------------------------------------------------------------------
 # gp runs from the left Cin stack to the right M1P stub, gn from the right
-# Cin stack to the left M1N stub and a little beyond
+# Cin stack to the left M1N stub
 GATE_STACK  = 28.0
 SHIELD_SPAN = 20.1       # clears the rppd feeds beside the lines
 gp_end = p_segments[1].center + STUB / 2
-gn_end = n_segments[-1].center - STUB_N / 2 - GN_EXTRA
+gn_end = n_segments[-1].center - STUB_N / 2
 sheet([(-GATE_STACK - 2.0, GP_LINE - GATE_LINE / 2, gp_end, GP_LINE + GATE_LINE / 2)], "m2", "m3")
 sheet([(gn_end, GN_LINE - GATE_LINE / 2, GATE_STACK + 2.0, GN_LINE + GATE_LINE / 2)], "m2", "m3")
 for y in (SHIELD_A, SHIELD_B, SHIELD_C):
@@ -450,7 +491,8 @@ for side, gate_line, drain_bus in ((-1, GP_LINE, DRN_BUS), (1, GN_LINE, DRP_BUS)
     stack(side * CN_DRAIN, tab_y, "m5", "tm1")
     x1, x2 = sorted((side * CN_DRAIN - 0.82, side * CN_DRAIN + 0.82))
     box("tm1", x1, tab_y, x2, DRP_BUS[1] - 0.1)
-    fill("topvia1", [(x1, drain_bus[0], x2, drain_bus[1])])
+    # land on the same height of either bus, so both routes keep the same ohms
+    fill("topvia1", [(x1, drain_bus[1] - BUS_HEIGHT, x2, drain_bus[1])])
 
 # ----------------------------------------------------------------------------
 # Cascode row
@@ -487,9 +529,13 @@ cas_edge = start + width
 plate_inner = sum(outputs[1]) / 2 - CTANK_SIDE / 2 - 0.6
 plate_outer = sum(outputs[1]) / 2 + CTANK_SIDE / 2 + 0.6
 tie(-cas_edge - 0.5, CAS_TIE - 0.5, cas_edge + 0.5, CAS_TIE + 0.5)
+# The bias lines are labelled on the axis. Labelled at one end, they put
+# more Metal2 in series with the far half's cascode gates than the near
+# half's. On steer_b alone that made about 0.09 dB and 0.65 deg of the
+# imbalance between the halves.
 for line, name in ((VCAS_LINE, "vcas"), (STEERB_LINE, "steer_b"), (STEER_LINE, "steer")):
     box("m2", -EDGE, line - 0.2, EDGE, line + 0.2)
-    label("m2", name, -EDGE + 0.3, line)
+    label("m2", name, 0, line)
 label("m3", "casp", sum(outputs[-1]) / 2, sum(CASP_BUS) / 2)
 label("m3", "casn", sum(outputs[1]) / 2, sum(CASP_BUS) / 2)
 
