@@ -390,6 +390,7 @@ balance([(-plate_x, -stub_x[0] - stub_x[1]), (-stub_x[0] + stub_x[1], stub_x[0] 
          (stub_x[0] + stub_x[1], plate_x)],
         SRCN_BUS[0] + PLATE_EDGE, SRCN_BUS[1] - SRCN_STRAP, SHIELD_A)
 balance([(-plate_x, plate_x)], DRN_BUS[0] + PLATE_STRAP, DRN_BUS[1] - PLATE_EDGE, CAS_TIE)
+square("m2", 0, CAS_TIE, 0.2)
 square("via1", 0, CAS_TIE, 0.095)
 
 # ----------------------------------------------------------------------------
