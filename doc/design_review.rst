@@ -537,14 +537,41 @@ and W16). The runs named beside each fix are described in section 6.
        8 and 10 fF more than drn and srcn, and the halves differed by
        0.12 dB and 0.78 deg at typ with no mismatch.
      - moderate
-     - BALANCE_FIX
+     - Metal1 loads of their own net under vss plates bring drn and srcn
+       within 1 fF of drp and srcp. Most of the imbalance came from steer_b
+       and vcas, labelled at one edge, which put more Metal2 in series with
+       the far half's gates. Both lines and steer are labelled on the axis,
+       and the halves differ by 0.018 dB and 0.006 deg at typ.
      - sp bench, gain_imbalance_db and phase_imbalance_deg, and the
        mismatch run of make corners.
 
 5.1 Match of the per-finger netlist
 ~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
 
-BRACKET_TEXT
+The per-finger netlist of signoff/lna_core.toml carries about 17 fF less
+gate capacitance and less gate resistance than the merged netlist, so its
+input resonance sits higher and its match is centred at a larger pad. The
+-9 dB window of the input network spans about 120 fF of pad metal at typ,
+and the two forms, the four corners, the Lg tolerance and the published
+40 to 110 fF must all fit in it. Lg was moved in three attempts, each run
+at the four corners with ``signoff sim ... sp --samples 0 --at lg=...``
+on the final layout. The table gives the worst Sdd11 of both ranges for
+each form (merged with Lg 3 % low and high as its rows ask).
+
+=========  ==========================================  ==========================================
+Lg         Per-finger, pads 40 and 110 fF              Merged, pads and Lg +/-3 %
+=========  ==========================================  ==========================================
+9.85 nH    -8.66 dB (fast_cold, 40 fF), missed         -9.40 dB (slow_hot, 110 fF, Lg +3 %), met
+9.95 nH    -8.99 dB (fast_cold, 40 fF), missed         -9.04 dB (slow_hot, 110 fF, Lg +3 %), met
+10.1 nH    -8.80 dB (slow_hot, 110 fF), missed         -8.54 dB (slow_hot, 110 fF, Lg +3 %), missed
+=========  ==========================================  ==========================================
+
+No Lg holds both forms with margin, so Lg stays at 9.85 nH, where the
+merged netlist that signs off the specification keeps 0.4 dB, and the two
+per-finger pad rows stay on signoff/pending with their best figures. The
+window is set by the input network's Q. A wider window needs a larger
+input capacitance for the same Lg, that is a wider M1 with its bias and
+the current budget redone, which is left for a later revision.
 
 6. Runs
 -------
@@ -556,4 +583,8 @@ the schematic netlists and the pad sweep ``signoff sim signoff/lna.toml sp
 drawn core, and on the corner grid of ``make corners`` tabled in
 doc/corners.rst. Section 4 rests on the model bench at the four corners
 (``signoff sim signoff/lna.toml model --corner C --samples 0``), the
-reviewers' probes at typ named in it, and ``make iip3``.
+reviewers' probes at typ named in it, and ``make iip3``. Section 5 rests
+on ``signoff run`` of both configurations with parasitics = "rc", on
+``make wiring``, on the sp bench at typ with and without the layout fixes
+(``signoff sim signoff/lna.toml sp --corner typ --samples 0``), and on the
+Lg attempts of section 5.1.

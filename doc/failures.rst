@@ -358,3 +358,87 @@ benches named.
    b became b__XMB_d), because only joined pieces were registered. The
    known-answer test of the rc merge caught it, and every piece is now
    registered.
+
+10.6 Gate paths through single vias
+   The first redraw hopped the gate stubs between Metal1 and Metal2
+   through single via1s, and Magic counts about 9 ohm each, so 28 ohm lay
+   between each Cin top plate and its M1 gate. Metal1 stubs landing
+   through via arrays on Metal2 and Metal3 gate lines bring it to about
+   4 ohm.
+
+10.7 Gate stubs between the source strips
+   Metal2 gate stubs run between the source strips added about 2 fF each
+   of gate-to-source capacitance. Metal1 stubs, with the M1 strips
+   crossing the gate straps on Metal3 only, take most of it back.
+
+10.8 Overlapping via columns on the cascodes
+   Letting the source and drain via1 columns overlap by 1 um brought M2's
+   drain path under 1 ohm but added 9.6 fF between outp and casp. The
+   columns are kept apart and M2 has its drains on the even stripes.
+
+10.9 No TopVia1 in the Cn route
+   A via fill on a fixed global grid left the 1.64 um TopMetal1 route of
+   Cn without a TopVia1, so Cn was open and LVS failed. Via arrays are
+   centred in each shape.
+
+10.10 Gate lines one fF apart
+   With gn on the lower line gp and gn differed by 2 fF. gp on the upper
+   line, wider gn stubs and the gn line ending at its last stub bring them
+   within 0.6 fF.
+
+10.11 Shield gap moved the Cin stack onto its plate
+   Widening the shield gaps to 2 um moved the Cin stack pad onto the Cin
+   Metal5 plate, and LVS found gp shorted to inp. Cin's position is now
+   computed from the guard ring, and the gaps stay at 1 um, because 2 um
+   added 4.5 ohm of gate resistance to save 1.4 fF.
+
+10.12 A thin tank strap that no gain row caught
+   A 0.2 um join of the tank plates costs only about 2 dB of gain, because
+   the edge spines give the tank current a second path. The planted fault
+   is caught by the wiring row on the tank return instead.
+
+10.13 Bias lines fed from one edge unbalanced the halves
+   After the redraw the halves differed by 0.12 dB and 0.78 deg at typ
+   with no mismatch. Matching drp and srcp to drn and srcn within 1 fF
+   changed almost nothing. Setting single nets' resistors to 1 mohm in a
+   copy of the netlist showed the cause: steer_b, labelled at one end, put
+   more Metal2 in series with the far half's M4 gates. steer, steer_b and
+   vcas are labelled on the axis, and the imbalance is 0.018 dB and
+   0.006 deg.
+
+10.14 Taller drn bus unbalanced the Cn routes
+   The taller drn bus took more TopVia1 under one Cn route, and the routes
+   differed by 0.45 ohm. Both routes land at the same height of their bus
+   (0.074 ohm).
+
+10.15 The model could not find M1 in the rc netlist
+   The model's block runs look up each device by its nets, and in the rc
+   netlist a device sits on pieces named NET__*. The lookup reads each
+   piece as its net. The block runs then leave out the wiring resistance,
+   which the joined circuit keeps, and model minus transistors reads
+   0.20 dB at typ (0.05 dB on the capacitance-only netlist).
+
+11. Benches and scripts
+-----------------------
+
+11.1 Wide-line run measured on the merged edge
+   A 0.2 um line ending in a flush 0.6 um pad was flagged beside a
+   neighbour 0.23 um away over 0.6 um, because the rule script took the
+   width from the pad and the run along the whole merged edge. The run is
+   measured only from the outline of the wide part.
+
+11.2 Any P+ island counted as a substrate tie
+   An island with no contact, or not on vss, satisfied LU.b in the rule
+   script. Ties count only at contacts under Metal1 of the vss net, traced
+   from the vss labels.
+
+11.3 idd left out the reference
+   The idd row includes the reference current, but the op bench read only
+   i(vsup), about 0.1 mA low. A zero-volt probe at iref adds the current
+   that the IP draws there.
+
+11.4 make typ judged the wrong view
+   make typ simulated the schematic core, which misses the pad rows by
+   design, so a fresh machine exited 2 after 11 minutes. It runs the
+   extracted core, and the schematic view and the single-range runs accept
+   only the rows that cannot hold there.
