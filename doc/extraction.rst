@@ -140,21 +140,23 @@ transistor, with its name, ng and rfmode. Each of the four terminals is
 tied at one node made by joining the pieces that its fingers land on (for
 example drp__XM1P_d). A joined node keeps the port or bare net name where
 it holds one, so M1P's gate is gp. Resistors that then lie inside one node
-are left out, which on the present layout are 319 resistors between
-fingers of one terminal. Magic's other 1130 resistors are kept.
+are left out, which on the present layout are 559 elements between
+fingers of one terminal. Magic's other 2498 resistors are kept.
 
 The join gives each device exactly the resistance from its port to all of
 its fingers joined, the joined figure of ``make wiring``. A tie at a single
 finger piece would add that finger's own contact of about 10 ohm, and srcp
-to M1P would read 17.2 ohm where the joined figure is 7.6 ohm. The join is
+to M1P would have read 17.2 ohm where the joined figure was 7.6 ohm on
+the first drawing. The join is
 the low end. With every finger carrying an equal share of the current (the
 shared figure of ``make wiring``) the resistance is 0.01 to 1.5 ohm higher.
 A joined device also bridges the wiring between its segments, and lowers
 the resistance of a device that it flanks (M4P flanks M2P, and casp to M2P
-falls from 6.2 to 4.6 ohm). The merged netlist at pre_layout = 0 reads
-0.17 dB more high-range gain than the per-finger netlist with capacitance
-only and 0.29 dB more with resistance, so the tie is worth about 0.12 dB of
-gain at typ on the present wiring.
+fell from 6.2 to 4.6 ohm on the first drawing). On that drawing the
+merged netlist at pre_layout = 0 read 0.17 dB more high-range gain than
+the per-finger netlist with capacitance only and 0.29 dB more with
+resistance, so the tie was worth about 0.12 dB of gain at typ. On the
+present wiring, with every RF path under 1 ohm, the tie matters less.
 
 Junction areas are summed by the schematic terminal that each finger's
 diffusion lies on, because Magic names a finger's drain and source in its
@@ -187,7 +189,7 @@ steer_b-outp, outn   M4          2.60 fF each
 steer_b-casp, casn   M4          2.90 fF each
 ===================  ==========  ==============
 
-Of Magic's 390.2 fF the sign-off netlist keeps 346.2 fF. With the M1
+Of Magic's capacitance the merged netlist keeps 446.9 fF. With the M1
 pairs left out, M1P in the Y bench matches the schematic's Cgg and Cgd
 (section 3.1).
 
@@ -195,115 +197,114 @@ pairs left out, M1P in the Y bench matches the schematic's Cgg and Cgd
 ~~~~~~~~~~~~~~~~~~~~~
 
 ``make wiring`` runs layout/wiring.py, which solves Magic's resistor
-network for the resistance from each RF port to the devices on its net,
-and from each Cin top plate to its M1 gate. The table below gives the
-joined figures of the present layout.
+network for the resistance from each RF port to the devices on its net
+(every terminal of a device joined), and from each Cin top plate to its
+M1 gate. The same script, run by signoff on its own extraction as the
+bench wiring of signoff/lna_core.toml, gives the three wiring rows. The
+table below gives the figures of the present layout against the budget of
+1 ohm for an RF path and 0.2 ohm between the halves, with the first
+drawing beside them.
 
-====================================  ===============  ===============
-Path                                  P half (ohm)     N half (ohm)
-====================================  ===============  ===============
-outp to Ctank top plate               15.2             15.2
-outp to M2, M4 drains                 6.5, 4.1         6.5, 4.1
-casp to M2, M3, M4 sources            6.2, 2.2, 3.9    6.2, 2.2, 3.9
-drp to M1 drain                       7.7              9.1
-srcp to M1 source                     7.6              9.0
-Cin top plate to M1 gate              17.7             25.5
-vss to Ctank bottom plate             12.0             12.0
-Ctank bottom plate to bottom plate    19.1
-====================================  ===============  ===============
+====================================  ===============  ===============  ===============
+Path                                  First drawing    P half (ohm)     N half (ohm)
+====================================  ===============  ===============  ===============
+outp to Ctank top plate               15.2             0.000            0.000
+outp to M2, M4 drains                 6.5, 4.1         0.881, 0.433     0.881, 0.433
+casp to M2, M3, M4 sources            6.2, 2.2, 3.9    0.873, 0.400,    0.873, 0.400,
+                                                       0.332            0.332
+drp to M1 drain                       7.7, 9.1         0.466            0.430
+srcp to M1 source                     7.6, 9.0         0.454            0.412
+vss to Ctank bottom plate             12.0             0.093            0.093
+Ctank bottom plate to bottom plate    19.1             0.185
+drp to Cn bottom plate                24.0             4.125            4.051
+Cin top plate to M1 gate              17.7, 25.5       4.093            3.873
+====================================  ===============  ===============  ===============
 
-Every figure is well above the 1 ohm allowed for an RF path, and the
-halves differ by 1.3 ohm on drp and srcp and by 7.8 ohm on the gate. In
+Every RF path is within its budget, and the largest difference between
+the halves on one is 0.042 ohm (srcp and srcn). The Cn plates and the
+gate lines are outside the budget. Cn's own reactance is about 6.6 kohm,
+so 4 ohm in its route does not count, and the gate lines carry only the
+gate current, whose resistance adds to M1's own gate resistance in the
+noise figure. The gate lines differ by 0.22 ohm between the halves. In
 signoff's netlist some vss pieces are joined by resistors of hundreds of
 kohm. These are not in Magic's own network, where no vss resistor exceeds
-15 ohm, and are the exact equivalents left when signoff removes the inner
-nodes, each beside a path of a few ohm.
+30 ohm and every vss piece lies within 15 ohm of the vss label, and are
+the exact equivalents left when signoff removes inner nodes, each beside
+a path of a few ohm.
 
-3.5 Checks and figures at typ
-~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
+3.5 Netlist forms at typ and slow_hot
+~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
 
-``signoff run signoff/lna_core.toml --only lvs,pex`` passes on the
-per-finger netlist (16 devices and 16 ports, 390.2 fF and 1447 resistors).
-The same run on a copy of lna_core.toml that names build/pex/lna_core.spice
-passes on the merged netlist (16 devices and 16 ports, 346.2 fF and 1130
-resistors). The table below gives the sp and noise benches at typ, high
-range for gain and NF, from ``signoff sim ... --corner typ -j 1`` on the
-present layout. The capacitance-only merged row was written by the
-previous layout/extracted.py, which gave ad = as and kept all of Magic's
-capacitance.
+The table below gives the sp and noise benches on the present layout in
+the four netlist forms, from ``signoff sim CONFIG sp --samples 0`` and the
+same with noise, at typ and slow_hot. Gain and NF are in the high range,
+and step and Sdd11 are at the default pad of 90 fF. The c forms were run
+through copies of the configurations with parasitics = "c".
 
-==============================  =========  ============  ==============  =========  =========
-lna_core netlist                Gain (dB)  Step (dB)     Sdd11 hi, lo    Sdd11 pad  NF (dB)
-==============================  =========  ============  ==============  =========  =========
-Merged, c                       26.68      11.71-12.10   -18.7, -18.5    -11.2      1.95
-Merged, rc (sign-off)           15.30      12.13-12.20   -18.1, -17.5    -10.5      3.04
-Per finger, c                   28.37      11.91-12.30   -12.4, -12.1    -7.7       not run
-Per finger, rc (bracket)        16.72      12.20-12.26   -11.4, -11.1    -7.4       not run
-Merged, pre_layout = 0, c       28.54      11.97-12.35   -8.2, -8.0      -4.9       not run
-Merged, pre_layout = 0, rc      17.01      12.20-12.26   -8.1, -7.9      -4.9       not run
-==============================  =========  ============  ==============  =========  =========
+==========================  ========  =========  ============  ==============  =========
+lna_core netlist            Corner    Gain (dB)  Step (dB)     Sdd11 hi, lo    NF (dB)
+==========================  ========  =========  ============  ==============  =========
+Merged, c                   typ       26.78      11.76-12.12   -16.9, -16.8    1.94
+Merged, rc (sign-off)       typ       26.54      11.75-12.17   -16.9, -16.9    2.05
+Per finger, c               typ       28.19      11.91-12.26   -13.4, -13.0    not run
+Per finger, rc (bracket)    typ       27.98      11.93-12.32   -13.3, -13.1    not run
+Merged, c                   slow_hot  24.60      11.57-11.66   -13.8, -13.7    2.34
+Merged, rc (sign-off)       slow_hot  24.28      11.53-11.66   -13.8, -13.8    2.46
+Per finger, c               slow_hot  25.69      11.70-11.82   -12.2, -12.0    not run
+Per finger, rc (bracket)    slow_hot  25.41      11.67-11.83   -12.1, -12.0    not run
+==========================  ========  =========  ============  ==============  =========
 
-Step is at the default pad. Sdd11 pad is the worst of both ranges at pads
-of 40 fF and 110 fF. The wiring resistance costs 11.4 dB of gain and adds
-1.1 dB of noise figure at typ. On the present layout the merged netlist
-meets the specification's gain row at typ by 0.30 dB, and its mismatch
-row misses (14.98 dB in one of 20 samples). The bracket misses its own
-gain row (16.72 dB against 20 dB) and both Sdd11 rows at the 40 fF pad.
-The other corners were not run on the rc form.
+The wiring resistance now costs 0.24 to 0.32 dB of gain and 0.11 dB of
+noise figure in the merged netlist, against 11.4 dB and 1.1 dB on the
+first drawing. The noise bench was not run on the per-finger netlists,
+because its post step reads each device's contribution by name and signoff
+renumbers the per-finger devices. The first drawing's figures at typ were
+26.68 dB, 1.95 dB NF (merged, c) and 15.30 dB, 3.04 dB NF (merged, rc).
 
 4. Parasitic capacitance
 ------------------------
 
 The table below gives Magic's capacitance of each net per side, wiring and
-device fringe together, from build/pex/lna_core.magic.spice.
+device fringe together, from build/pex/lna_core.magic.spice of the present
+layout, with the first drawing beside it.
 
-============  ==========  ==========  ==========  ============
-Net           P half      N half      Budget      Difference
-============  ==========  ==========  ==========  ============
-gp, gn        32.9 fF     32.7 fF     10 fF       0.18 fF
-gp-drp        2.61 fF     2.84 fF     1 fF        0.23 fF
-Cn, routes    10.5 fF     10.5 fF     21 fF       0.03 fF
-outp, outn    35.1 fF     35.1 fF     30 fF       0.06 fF
-drp, drn      34.2 fF     34.1 fF     25 fF       0.13 fF
-casp, casn    43.6 fF     43.5 fF     30 fF       0.06 fF
-============  ==========  ==========  ==========  ============
+============  ==============  ==========  ==========  ==========  ============
+Net           First drawing   P half      N half      Budget      Difference
+============  ==============  ==========  ==========  ==========  ============
+gp, gn        32.9 fF         43.6 fF     44.2 fF     10 fF       0.58 fF
+gp-drp        2.61 fF         3.80 fF     4.11 fF     1 fF        0.31 fF
+outp, outn    35.1 fF         40.6 fF     40.6 fF     30 fF       0.00 fF
+drp, drn      34.2 fF         43.4 fF     43.3 fF     25 fF       0.02 fF
+casp, casn    43.6 fF         59.9 fF     59.9 fF     30 fF       0.00 fF
+srcp, srcn    32.9 fF         42.1 fF     41.2 fF     none        0.92 fF
+inp, inn      19.2 fF         23.9 fF     24.1 fF     none        0.20 fF
+============  ==============  ==========  ==========  ==========  ============
 
-Every difference between the halves is within 1 fF. The gate, gate to own
-drain, output, drain and cascode nets are over budget. Of gp's 32.9 fF,
-20.4 fF goes to vss (poly bars and straps at both finger ends, the gate
-line, the Cin and Cn stacks) and 4.7 fF to srcp. The gate to own drain
-figure is mostly the poly-to-Metal1 fringe of the 36 fingers, and the
+Every difference between the halves is within 1 fF. The stacked buses,
+the guard ring and the shields add 5 to 16 fF to each RF net. Of gp's
+43.6 fF, 26.8 fF goes to vss (poly bars and straps at both finger ends,
+the shielded gate line, the Cin and Cn stacks) and 7.6 fF to srcp. The
 drain and cascode figures are mostly the coupling between interleaved
-source and drain stripes (18.9 fF from drp to srcp, 16.5 fF from outp to
-casp). Cn with routes is 9.8 fF of MIM and 0.7 fF of route. The budget
-misses were met by retuning the core, as section 5 shows.
+source and drain stripes (21.1 fF from drp to srcp, 18.9 fF from outp to
+casp). The vss comb under Cin adds 4.5 fF to each input pin, which the
+match sees as pad metal. The budget misses are held by the sizes of
+section 5.
 
-5. Retuning on the extracted core
----------------------------------
+5. Sizes on the extracted core
+------------------------------
 
-With the schematic sizes the extracted core centred the input match at
-2.33 GHz at slow_hot with a differential Re Zin near 65 ohm, and Sdd11
+With the schematic sizes the first extracted core centred the input match
+at 2.33 GHz at slow_hot with a differential Re Zin near 65 ohm, and Sdd11
 reached -9.75 dB there. Ls was raised from 1.0 to 1.6 nH (xschem/lna.sch)
 and Cn cut from 3.5 to 2.5 um (19 to 9.8 fF), with M1 kept at 36 fingers
-and Ctank unchanged. The bias replica's copy of the Ls loss followed Ls.
-The figures below are with the extracted core, from the corner grid of
-``make corners`` (doc/corners.rst), at the four corners of the sign-off
-configuration. They were run on the capacitance-only netlist that preceded
-the rc form of section 3.
+and Ctank unchanged. The redrawn core with its wiring resistance keeps
+these sizes. It holds the margins of the plan at the worst corner (gain
+at least 20 dB, Sdd11 at most -10 dB, NF at most 3.0 dB, step within
+12 +/- 1.5 dB), as the corner grid of ``make corners`` shows
+(doc/corners.rst). Moving Lg off 9.85 nH was tried for the per-finger
+bracket and is reported in the design review, section 5.1.
 
-============  =========  =========  ==========  ==========  ============  =========  =========
-Combination   Gain, sp   Sdd11 hi   Sdd11 lo    Sdd11 pad   Step          NF         Gain, fn
-============  =========  =========  ==========  ==========  ============  =========  =========
-typ           26.68 dB   -18.7 dB   -18.5 dB    -11.2 dB    11.71-12.10   1.95 dB    26.46 dB
-ss_1v08_105c  24.48 dB   -15.0 dB   -14.8 dB    -11.1 dB    11.52-11.61   2.35 dB    23.99 dB
-ss_1v08_m40c  25.70 dB   -17.2 dB   -17.0 dB    -11.1 dB    11.65-11.79   1.50 dB    25.22 dB
-ff_1v32_m40c  26.10 dB   -18.4 dB   -17.9 dB    -10.6 dB    12.18-12.38   1.62 dB    26.23 dB
-============  =========  =========  ==========  ==========  ============  =========  =========
-
-Sdd11 pad is the worst of both ranges at a pad of 40 fF and 110 fF. Gain,
-fn is the function bench. ss_1v08_105c, ss_1v08_m40c and ff_1v32_m40c are
-the conditions of slow_hot, slow_cold and fast_cold. Every K and delta row
-holds at these corners.
+CORNER_TABLE
 
 6. Run times
 ------------

@@ -291,9 +291,17 @@ pending list.
 
 signoff/pending lists every row not yet met and every part not yet built,
 and CI prints it. Only lna_core is drawn. The blocks lna_bias, lna_gsel
-and lna_decap and the top cell lna are not drawn, so every bench simulates
-them as their schematics, and each stands on the list under its cell name.
-Every row of the specification holds with the extracted core in place.
+and lna_decap are not drawn, so every bench simulates them as their
+schematics, and each stands on the list under its cell name. Every row of
+the specification holds with the extracted core in place.
+
+Two rows of the project's own on the per-finger bracket of
+signoff/lna_core.toml are not met. Its Sdd11 at the pad ends reads -8.84 dB
+(high range) and -8.66 dB (low range) at fast_cold with 40 fF of pad
+metal, against -9 dB. The merged netlist that signs off the specification
+holds the same rows with Lg 3 % low and high. Three attempts on Lg are
+recorded in doc/design_review.rst, section 5.1. A wider match window needs
+a lower input Q, that is a wider M1.
 
 The list also holds three open findings of the review of the behavioural
 model (doc/design_review.rst, section 4), as follows.
