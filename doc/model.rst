@@ -112,19 +112,24 @@ v(outp,outn) over half the EMF.
 ------------
 
 The model and the transistors agree at every corner as the next table shows
-(``signoff sim signoff/lna.toml model --corner CORNER --samples 0``, lna_core
-extracted). The specification allows at most 1 dB of high-range error. The
-project's own rows hold the low-range error to 1 dB and the step error to
-0.5 dB.
+(model bench of ``signoff run signoff/lna.toml`` in a clean clone, lna_core
+extracted with its wiring resistance). The specification allows at most
+1 dB of high-range error. The project's own rows hold the low-range error
+to 1 dB and the step error to 0.5 dB.
 
 ==========  ============  ============  ==========  ==========  ===========  ===========
 Corner      Model, high   Transistors   Error       Error, low  Model, step  Transistors
 ==========  ============  ============  ==========  ==========  ===========  ===========
-typ         26.635 dB     26.683 dB     0.048 dB    0.051 dB    11.889 dB    11.886 dB
-slow_hot    24.450 dB     24.480 dB     0.030 dB    0.041 dB    11.536 dB    11.526 dB
-slow_cold   25.669 dB     25.701 dB     0.033 dB    0.041 dB    11.688 dB    11.680 dB
-fast_cold   26.063 dB     26.104 dB     0.041 dB    0.036 dB    12.301 dB    12.306 dB
+typ         26.732 dB     26.540 dB     0.192 dB    0.219 dB    11.920 dB    11.947 dB
+slow_hot    24.563 dB     24.282 dB     0.281 dB    0.248 dB    11.584 dB    11.551 dB
+slow_cold   25.783 dB     25.499 dB     0.285 dB    0.257 dB    11.736 dB    11.708 dB
+fast_cold   26.118 dB     26.033 dB     0.085 dB    0.160 dB    12.292 dB    12.367 dB
 ==========  ============  ============  ==========  ==========  ===========  ===========
+
+The block runs read each device of the rc netlist on its whole net, so
+they leave out the wiring resistance that the joined circuit keeps. The
+model therefore reads 0.09 to 0.29 dB high, against 0.03 to 0.05 dB on the
+capacitance-only netlist of the first drawing.
 
 The model alone is checked by the stability deck in the same run. The
 project's rows need the least Re of the common-mode impedance at the input
@@ -135,10 +140,10 @@ The next table gives both.
 ==========  ================  ==============
 Corner      Least Re Zcm      Tone less .ac
 ==========  ================  ==============
-typ         3.00 ohm          0.009 dB
-slow_hot    2.99 ohm          0.030 dB
-slow_cold   2.97 ohm          0.030 dB
-fast_cold   3.01 ohm          0.019 dB
+typ         3.01 ohm          0.010 dB
+slow_hot    2.97 ohm          0.035 dB
+slow_cold   2.96 ohm          0.034 dB
+fast_cold   3.04 ohm          0.020 dB
 ==========  ================  ==============
 
 The least Re falls at 100 GHz, the end of the sweep. With reltol at 1e-4
