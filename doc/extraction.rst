@@ -10,7 +10,7 @@ Drawn core and extraction
 
 The core (lna_core) is drawn by layout/lna_core.py from the PDK's PCells
 nmos, cmim, rppd and ptap1, and ``make core`` writes build/gds/lna_core.gds
-in about 2 s. It measures 126.2 x 126.0 um (15899 um2 as signoff reports).
+in about 2 s. It measures 126.2 x 126.8 um.
 Ld, Lis, Ls and Lg stay outside as lumped models, so their nets are ports
 placed where each inductor would attach. outp and outn are labelled on the
 TopMetal1 top plates of the tank capacitors, drp, drn, srcp and srcn on the

@@ -48,102 +48,107 @@ The figure shows one half and the blocks shared by both.
 
 ## 2. Results
 
-lna_core is drawn (layout/lna_core.py) and extracted, and every row of the
-specification is judged with the extracted core in place. The table gives
-each row at typ on the schematic and on the extracted core, and the worst
-value over the corner grid of `make corners` with the extracted core, which
-covers ss, tt and ff at 1.08 and 1.32 V and -40 and 105 C and two
-combinations that cross the passives against the transistors. Schematic
-figures come from `make typ VIEW=schematic` and extracted figures from
-`make corners` (doc/corners.rst). Model figures come from the model and
-iip3 benches of CI's `signoff run` at the four sign-off corners, since the
-grid was last run before the model was built. The typical corner is tt,
-1.2 V, 27 C.
-The datasheet (doc/datasheet.rst, written by `make datasheet`) gives every
-figure with the run that made it.
+lna_core is drawn (layout/lna_core.py) and extracted with its wiring
+resistance, and every row of the specification is judged with the
+extracted core in place. The table gives each row at typ on the schematic
+and on the extracted core, and the worst value over the four corners of
+the sign-off configuration (typ; slow_hot, ss at 1.08 V and 105 C;
+slow_cold, ss at 1.08 V and -40 C; fast_cold, ff at 1.32 V and -40 C).
+Schematic figures come from `make typ VIEW=schematic`, run before the
+redraw. Extracted and model figures come from `signoff run
+signoff/lna.toml` of `make check` in a clean clone of the commit that
+first carried the final layout. In that run the overload bench at
+slow_cold ran out of its 30 minutes on a loaded machine and gave no value,
+and the bench now has a longer allowance. The wider grid of
+`make corners` is tabled in doc/corners.rst. The datasheet
+(doc/datasheet.rst, written by `make datasheet`) gives every figure with
+the run that made it.
 
-| Figure | Specification | Typical, schematic | Typical, extracted | Typical, model | Worst over the grid, extracted |
+| Figure | Specification | Typical, schematic | Typical, extracted | Typical, model | Worst of the four corners, extracted |
 |---|---|---|---|---|---|
-| High-range gain, 2.45 GHz, .ac | at least 15 dB | 26.8 dB | 26.7 dB | 26.6 dB | 24.5 dB, ss_1v08_105c |
-| High-range gain, function bench from power-up | at least 15 dB | 26.7 dB | 26.5 dB | - | 24.0 dB, ss_1v08_105c |
-| Gain step, 2.40 to 2.50 GHz | 12 +/- 2 dB | 11.65 to 12.26 dB | 11.71 to 12.10 dB | 11.89 dB at 2.45 GHz | 11.52 dB, ss_1v08_105c, and 12.39 dB, ff_1v08_m40c |
-| Sdd11, 2.40 to 2.50 GHz, high range | at most -9 dB | -12.5 dB | -18.7 dB | - | -15.0 dB, ss_1v08_105c |
-| Sdd11, 2.40 to 2.50 GHz, low range | at most -9 dB | -12.2 dB | -18.5 dB | - | -14.8 dB, ss_1v08_105c |
-| Noise figure, 2.45 GHz, high range | at most 4.5 dB | 2.13 dB | 1.95 dB | - | 2.50 dB, ff_1v08_105c |
-| Settling after a gsel edge, 0.5 dB | at most 50 ns | 3.9 ns | 4.0 ns | - | 4.1 ns, tt_1v08_m40c |
-| Least Rollett K, high / low range | above 1 | 11.8 / 180 | 10.3 / 67.7 | - | 10.1, ss_1v08_m40c / 67.5, tt_1v32_105c |
-| Largest abs(delta), high / low range | below 1 | 0.984 / 0.985 | 0.988 / 0.987 | - | 0.990, ss_1v32_m40c / 0.989, ss_1v32_105c |
-| Supply current, reference included, high range | at most 9 mA | 7.57 mA | 7.57 mA | - | 7.71 mA without the reference, ff_1v32_105c (typical only binds) |
-| Input 1 dB compression, low range (stretch) | at least -18 dBm | -8.2 dBm | -7.9 dBm | - | -10.2 dBm, ss_bcs_1v08_105c |
-| Model minus transistors, high-range gain, 2.45 GHz | at most 1 dB | - | - | 0.048 dB | 0.048 dB, typ (four sign-off corners) |
-| Input third-order intercept, high range (stretch) | at least -10 dBm | - | -0.8 dBm (make iip3) | +2.0 dBm | +0.7 dBm, slow_hot (model, four sign-off corners) |
-| Input third-order intercept, low range | none | - | +1.5 dBm (make iip3) | +3.4 dBm | - |
+| High-range gain, 2.45 GHz, .ac | at least 15 dB | 26.8 dB | 26.54 dB | 26.73 dB | 24.28 dB, slow_hot |
+| High-range gain, function bench from power-up | at least 15 dB | 26.7 dB | 26.30 dB | - | 23.79 dB, slow_hot |
+| Gain step, 2.40 to 2.50 GHz | 12 +/- 2 dB | 11.65 to 12.26 dB | 11.75 to 12.17 dB | 11.92 dB at 2.45 GHz | 11.53 dB, slow_hot, and 12.43 dB, fast_cold |
+| Sdd11, 2.40 to 2.50 GHz, high range | at most -9 dB | -12.5 dB | -16.9 dB | - | -13.8 dB, slow_hot |
+| Sdd11, 2.40 to 2.50 GHz, low range | at most -9 dB | -12.2 dB | -16.9 dB | - | -13.8 dB, slow_hot |
+| Noise figure, 2.45 GHz, high range | at most 4.5 dB | 2.13 dB | 2.05 dB | - | 2.46 dB, slow_hot |
+| Settling after a gsel edge, 0.5 dB | at most 50 ns | 3.9 ns | 3.9 ns | - | 3.9 ns, typ |
+| Least Rollett K, high / low range | above 1 | 11.8 / 180 | 9.55 / 79.8 | - | 8.81 / 76.0, fast_cold |
+| Largest abs(delta), high / low range | below 1 | 0.984 / 0.985 | 0.985 / 0.984 | - | 0.987, slow_cold / 0.986, slow_hot |
+| Supply current, reference included, high range | at most 9 mA | 7.57 mA | 7.44 mA | - | typical only binds |
+| Input 1 dB compression, low range (stretch) | at least -18 dBm | -8.2 dBm | -8.1 dBm | - | -9.0 dBm, slow_cold |
+| Model minus transistors, high-range gain, 2.45 GHz | at most 1 dB | - | - | 0.19 dB | 0.28 dB, slow_cold |
+| Input third-order intercept, high range (stretch) | at least -10 dBm | - | see doc/linearity.rst | +1.8 dBm | -0.6 dBm, slow_hot (model) |
 
 Twenty fixed-seed mismatch samples at typ with the extracted core keep the
-high-range gain between 26.38 and 26.87 dB, the step between 11.63 and
-12.17 dB and Sdd11 at or below -17.8 dB. The gain imbalance between the
-halves is 0.067 dB and the phase imbalance 0.66 deg (3 sigma). The rows of
-the project's own read as follows.
+high-range gain between 26.23 and 26.72 dB, the step between 11.67 and
+12.23 dB and Sdd11 at or below -16.2 dB. The gain imbalance between the
+halves is 0.09 dB and the phase imbalance 0.80 deg (3 sigma), against
+0.018 dB and 0.006 deg with no mismatch. The rows of the project's own read
+as follows, from the same run.
 
-| Row | Limit | Typical, extracted | Worst over the grid, extracted |
+| Row | Limit | Typical, extracted | Worst of the four corners, extracted |
 |---|---|---|---|
-| .ac gain against the gain from Z-parameters | within 0.2 dB | 1e-7 dB | 3e-7 dB |
-| Cascode node shift between ranges | within 10 mV | -0.54 mV | -0.66 mV, tt_1v08_105c |
-| Least Vds minus Vdsat of M1 to M4 | at least 0.1 V | 0.185 V | 0.109 V, ss_bcs_1v08_105c |
-| Common-mode Rollett K, high / low range | above 1 | 1.58 / 2.03 | 1.44 / 1.79, ff_1v32_m40c |
-| Common-mode abs(delta), high / low range | below 1 | 0.992 / 0.993 | 0.993 / 0.993, ss_1v32_m40c |
-| Sdd11 with 40 and 110 fF of pad metal, both ranges | at most -9 dB | -11.2 dB | -10.6 dB, ff_1v32_m40c |
-| Sdd11 with 40 and 110 fF of pad metal and Lg 3 % low and high, both ranges | at most -9 dB | -10.0 dB (signoff sim, section 5) | not run |
-| Peak supply current, either power-up order | at most 15 mA | 7.61 mA | 8.06 mA, ff_1v32_105c |
-| Power-up time, supply ramp to idd within 1 % | at most 800 ns | 494 ns | 612 ns, ss_1v08_m40c |
-| Replica loop phase margin | at least 45 deg | 109 deg | 108 deg, ss_bcs_1v08_105c |
-| Level-shift loop phase margin | at least 45 deg | 107 deg | 99 deg, ff_1v32_105c |
-| Common-mode ringing 50 ns after a kick | at most -40 dB | -82.3 dB | -80.9 dB, ff_1v32_m40c |
-| Recovery after a +10 dBm, 50 ns overload | at most 300 ns | 70 ns | 82 ns, ss_1v32_105c |
-| Model's high-range gain, 2.45 GHz | at least 15 dB | 26.63 dB | 24.45 dB, slow_hot (four sign-off corners) |
-| Model minus transistors, low-range gain | at most 1 dB | 0.051 dB | 0.051 dB, typ (four sign-off corners) |
-| Model minus transistors, step | at most 0.5 dB | 0.003 dB | 0.011 dB, slow_hot (four sign-off corners) |
-| Least Re of the model's common-mode input impedance, 1 to 100 GHz | at least 0 ohm | 3.00 ohm | 2.97 ohm, slow_cold (four sign-off corners) |
-| Model's tone gain after power-up against its .ac gain | at most 0.2 dB | 0.010 dB | 0.034 dB, slow_hot (four sign-off corners) |
+| .ac gain against the gain from Z-parameters | within 0.2 dB | 6e-8 dB | 3e-7 dB |
+| Cascode node shift between ranges | within 10 mV | -0.33 mV | -0.42 mV, slow_hot |
+| Least Vds minus Vdsat of M1 to M4 | at least 0.1 V | 0.184 V | 0.139 V, slow_hot (0.109 V on the grid's crossed corner, before the redraw) |
+| Common-mode Rollett K, high / low range | above 1 | 1.60 / 2.07 | 1.47 / 1.83, fast_cold |
+| Common-mode abs(delta), high / low range | below 1 | 0.988 / 0.989 | 0.989 / 0.990 |
+| Sdd11 with 40 and 110 fF of pad metal, both ranges | at most -9 dB | see the grid | -10.49 dB, slow_hot, 110 fF |
+| Sdd11 with 40 and 110 fF of pad metal and Lg 3 % low and high, both ranges | at most -9 dB | see the grid | -9.40 dB, slow_hot, 110 fF, Lg 3 % high |
+| Peak supply current, either power-up order | at most 15 mA | 7.48 mA | 7.49 mA, fast_cold |
+| Power-up time, supply ramp to idd within 1 % | at most 800 ns | 492 ns | 610 ns, slow_cold |
+| Replica loop phase margin | at least 45 deg | 109 deg | 109 deg, slow_hot |
+| Level-shift loop phase margin | at least 45 deg | 107 deg | 101 deg, fast_cold |
+| Common-mode ringing 50 ns after a kick | at most -40 dB | -82.3 dB | -80.8 dB, fast_cold |
+| Recovery after a +10 dBm, 50 ns overload | at most 300 ns | see the grid | see the grid |
+| Model's high-range gain, 2.45 GHz | at least 15 dB | 26.73 dB | 24.56 dB, slow_hot |
+| Model minus transistors, low-range gain | at most 1 dB | 0.22 dB | 0.26 dB, slow_cold |
+| Model minus transistors, step | at most 0.5 dB | 0.027 dB | 0.075 dB, fast_cold |
+| Least Re of the model's common-mode input impedance, 1 to 100 GHz | at least 0 ohm | 3.01 ohm | 2.96 ohm, slow_cold |
+| Model's tone gain after power-up against its .ac gain | at most 0.2 dB | 0.010 dB | 0.035 dB, slow_hot |
+
+The drawn core has rows of its own in signoff/lna_core.toml, on signoff's
+per-finger rc extraction. Its wiring rows read 0.88 ohm for the worst RF
+path (at most 1 ohm), 0.04 ohm between the halves (at most 0.2 ohm) and
+0.19 ohm for the tank return (at most 1 ohm). `make wiring` prints every
+path. Its gain row (at least 20 dB) holds at 25.4 dB at slow_hot, and its
+Sdd11 rows at the pad ends are open (section 7).
 
 The supply current includes the 100 uA reference that the IP draws at
 iref, read by the op bench as the current into vdd plus the current into
-iref. Its typical figures come from `signoff sim signoff/lna.toml op
---corner typ`, with and without `--schematic`. The grid was run before the
-reference was counted, so its worst figure leaves out about 0.1 mA.
+iref. The schematic figure comes from `signoff sim signoff/lna.toml op
+--corner typ --schematic`.
 
 At 1.08 V and -40 or 105 C on ss the level-shift loop's gain stays below
-one, and the bench reads 180 deg. The least headroom, 0.109 V, falls on the
-crossed combination of ss at 1.08 V and 105 C with best-case passives, and
-leaves 9 mV to the row.
+one, and the bench reads 180 deg.
 
 The schematic of lna_core carries no wire loads now that the layout carries
-them. Its gates lack the 33 fF each that the extraction finds, so on the
+them. Its gates lack the 44 fF each that the extraction finds, so on the
 schematic the match sits high and Sdd11 with 40 fF of pad metal reads
 -7.3 dB, which misses the pad rows. `make typ VIEW=schematic` lists those
 rows as expected misses. Every row holds on the extracted core.
 
-Re Zin at the IP's input pins is 113 ohm per side at typ on the extracted
-core (sp bench re_zin_ohm). The pad capacitance and the off-chip Lg
+Re Zin at the IP's input pins is 105 ohm per side at typ on the extracted
+core (sp bench re_zin_ohm, same run). The pad capacitance and the off-chip Lg
 transform it to the 50 ohm of the source.
 
 The extracted capacitance of the core's nets is compared with the budget
 of the plan in the next table (per side, from Magic's extraction of
-build/gds/lna_core.gds). The match, gain and step were retuned on the
-extracted core, so the nets over budget are absorbed in Ls (1.6 nH) and Cn
-(9.8 fF).
+build/gds/lna_core.gds). The nets over budget are held by the sizes of
+the core, Ls (1.6 nH) and Cn (9.8 fF) among them.
 
-| Net | Extracted | Budget | Difference between the halves |
+| Net | Extracted, P / N | Budget | Difference between the halves |
 |---|---|---|---|
-| gp, gn | 32.9 fF | 10 fF | 0.18 fF |
-| Gate to its own drain | 2.6 fF | 1 fF | 0.23 fF |
-| Cn with its routes | 10.5 fF | 21 fF | 0.03 fF |
-| outp, outn | 35.1 fF | 30 fF | 0.06 fF |
-| drp, drn | 34.2 fF | 25 fF | 0.13 fF |
-| casp, casn | 43.6 fF | 30 fF | 0.06 fF |
+| gp, gn | 43.6 / 44.2 fF | 10 fF | 0.58 fF |
+| Gate to its own drain | 3.8 / 4.1 fF | 1 fF | 0.31 fF |
+| outp, outn | 40.6 / 40.6 fF | 30 fF | 0.00 fF |
+| drp, drn | 43.4 / 43.3 fF | 25 fF | 0.02 fF |
+| casp, casn | 59.9 / 59.9 fF | 30 fF | 0.00 fF |
 
-doc/extraction.rst gives the layout, the choice of the sign-off netlist
-and these figures in full. The core measures 126.2 x 112.7 um.
+doc/extraction.rst gives the layout, the choice of the sign-off netlist,
+the wiring resistance and these figures in full. The core measures
+126.2 x 126.8 um.
 
 ## 3. Ports
 
