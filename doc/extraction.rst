@@ -300,23 +300,42 @@ and Cn cut from 3.5 to 2.5 um (19 to 9.8 fF), with M1 kept at 36 fingers
 and Ctank unchanged. The redrawn core with its wiring resistance keeps
 these sizes. It holds the margins of the plan at the worst corner (gain
 at least 20 dB, Sdd11 at most -10 dB, NF at most 3.0 dB, step within
-12 +/- 1.5 dB), as the corner grid of ``make corners`` shows
-(doc/corners.rst). Moving Lg off 9.85 nH was tried for the per-finger
-bracket and is reported in the design review, section 5.1.
+12 +/- 1.5 dB), as the table below shows. The figures come from
+``signoff run signoff/lna.toml`` of ``make check`` in a clean clone of the
+commit that first carried the final layout, merged rc netlist, at the four
+corners of the sign-off configuration. doc/corners.rst gives the wider
+grid of ``make corners``. Moving Lg off 9.85 nH was tried for the
+per-finger bracket and is reported in the design review, section 5.1.
 
-CORNER_TABLE
+============  =========  =========  ==========  ==========  ==========  ============  =========  =========
+Corner        Gain, sp   Sdd11 hi   Sdd11 lo    Sdd11 pad   Pad and Lg  Step          NF         Gain, fn
+============  =========  =========  ==========  ==========  ==========  ============  =========  =========
+typ           26.54 dB   -16.9 dB   -16.9 dB    -11.6 dB    -10.3 dB    11.75-12.17   2.05 dB    26.30 dB
+slow_hot      24.28 dB   -13.8 dB   -13.8 dB    -10.5 dB    -9.4 dB     11.53-11.66   2.46 dB    23.79 dB
+slow_cold     25.50 dB   -15.6 dB   -15.6 dB    -11.6 dB    -10.3 dB    11.66-11.84   1.58 dB    25.00 dB
+fast_cold     26.03 dB   -18.7 dB   -18.2 dB    -11.0 dB    -9.9 dB     12.25-12.43   1.71 dB    26.15 dB
+============  =========  =========  ==========  ==========  ==========  ============  =========  =========
+
+Sdd11 pad is the worst of both ranges at pads of 40 fF and 110 fF, and
+pad and Lg the same with Lg 3 % low and high. Gain, fn is the function
+bench. Every K and delta row holds at these corners.
 
 6. Run times
-------------
 
-The run times below were measured on this machine, one ngspice thread.
+The run times below were measured on this machine, one ngspice thread
+each, on the rc netlist, with other runs sharing the cores.
 
-============================================  ========
+============================================  ==========
 Step                                          Time
-============================================  ========
-make core                                     2.3 s
-make extracted, clean build, core included    7.2 s
-sp bench, one corner, extracted core          2.2 s
-function bench, one corner, extracted core    28 s
-make pex (all benches at typ, mismatch)       175 s
-============================================  ========
+============================================  ==========
+make core                                     2 s
+make extracted (c and rc forms, merge)        15 s
+sp bench, one corner, three pads              30 s
+overload bench, typ / slow_cold               6 / 19 min
+p1db bench, typ / slow_cold                   5 / 8.5 min
+signoff run signoff/lna_core.toml             1.6 min
+============================================  ==========
+
+The large-signal transients (overload, p1db) run 1.6 times as long on the
+rc netlist as on the capacitance-only one, and set the length of
+``make check``.
