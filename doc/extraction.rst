@@ -321,6 +321,7 @@ pad and Lg the same with Lg 3 % low and high. Gain, fn is the function
 bench. Every K and delta row holds at these corners.
 
 6. Run times
+------------
 
 The run times below were measured on this machine, one ngspice thread
 each, on the rc netlist, with other runs sharing the cores.
