@@ -512,7 +512,7 @@ and W16). The runs named beside each fix are described in section 6.
      - minor
      - The op bench adds the current that the IP draws at iref, read through
        a probe at the pin.
-     - op bench, row idd (7.57 mA at typ).
+     - op bench, row idd (7.44 mA at typ on the extracted core).
    * - W13
      - Wrong notes on the M1 headroom in lna_bias, the transistors' gsel
        settling on the pending list and Cn in this review.
