@@ -60,7 +60,11 @@ signoff/lna.toml` of `make check` in a clean clone of the commit that
 first carried the final layout. In that run the overload bench at
 slow_cold ran out of its 30 minutes on a loaded machine and gave no value,
 and the bench now has a longer allowance. The wider grid of
-`make corners` is tabled in doc/corners.rst. The datasheet
+`make corners` is tabled in doc/corners.rst. That grid ran on the same
+commit on a loaded machine, and the overload bench at ss_1v08_m40c,
+ss_1v32_m40c and tt_1v08_m40c ran out of its 30 minutes there and gave no
+value. Those three cells are marked FAIL, and they were not rerun with the
+longer allowance the bench has now. The datasheet
 (doc/datasheet.rst, written by `make datasheet`) gives every figure with
 the run that made it.
 
