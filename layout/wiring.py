@@ -13,47 +13,30 @@ of the current. The series resistance that the device's summed current
 sees lies between the two.
 """
 import argparse
-import re
 import sys
 from collections import Counter, defaultdict
 
 import numpy as np
 
+from extracted import net as base, read_subckt, value
+
 PAIRS = [("outp", "outn"), ("casp", "casn"), ("drp", "drn"), ("srcp", "srcn")]
 GATES = [("gp", "gn")]
 FEED = "XCIN"      # the gate nets are measured from this capacitor's top plate
 MOS_MODELS = ("sg13_lv_nmos", "sg13_lv_pmos")
-OHMS = {"": 1.0, "m": 1e-3, "k": 1e3, "meg": 1e6}
-
-
-def base(node):
-    return node.split("__", 1)[0]
 
 
 def ohms(text):
-    match = re.fullmatch(r"([-+0-9.eE]+)(meg|[mk])?", text.strip().lower())
-    if not match:
-        raise ValueError(f"not a resistance: {text!r}")
-    return float(match.group(1)) * OHMS[match.group(2) or ""]
+    try:
+        return value(text)
+    except ValueError:
+        raise ValueError(f"not a resistance: {text!r}") from None
 
 
 def cards(path, cell):
-    """Cards of the subcircuit cell, continuations joined."""
-    lines, inside, found = [], False, False
-    for raw in open(path).read().splitlines():
-        if raw.startswith("+") and lines:
-            lines[-1] += " " + raw[1:]
-            continue
-        words = raw.split()
-        if words[:2] == [".subckt", cell]:
-            inside = found = True
-        elif inside and words[:1] == [".ends"]:
-            inside = False
-        elif inside and words:
-            lines.append(raw)
-    if not found:
-        raise ValueError(f"{path}: no subcircuit {cell}")
-    return lines
+    """Cards of the subcircuit cell, continuations joined, blank lines left out."""
+    _, body = read_subckt(path, cell)
+    return [card for card in body if card.split()]
 
 
 def instances(lines):
