@@ -148,7 +148,8 @@ The landed first cut was read against the specification and run by a
 reviewer who had no part in it. Each case below failed on the first cut.
 The fix is in the circuit or the benches, and the bench or row named
 beside it shows the case fixed at every corner of signoff/lna.toml, on the
-drawn and extracted core.
+drawn and extracted core. V10 is closed in the documents alone, and no
+bench covers it.
 
 .. list-table::
    :header-rows: 1
@@ -255,6 +256,13 @@ drawn and extracted core.
        vdd (lna_gsel stays schematic), which pulls the step to 36 dB.
      - signoff run, faults group: tests/faults/gsel_supply_vdd.patch caught
        by the row step_max.
+   * - V10
+     - The documents gave compression and overload levels at which the
+       cascodes exceed the PDK's 1.6 V, and common-mode K without its ideal
+       vss.
+     - moderate
+     - Both limits are stated beside those figures.
+     - No bench records device voltages or bonds vss.
 
 4. Review of the behavioural model
 ---------------------------------

@@ -564,7 +564,7 @@ def simple_table(header, rows):
 
 
 def paragraph(text):
-    return textwrap.wrap(" ".join(text.split()), 76)
+    return textwrap.wrap(" ".join(text.split()), 76, break_on_hyphens=False)
 
 
 def heading(number, title):
@@ -832,6 +832,12 @@ def section_electrical(run, grid, grid_kind):
         "and delta use 100 ohm differential ports. Each table gives the "
         "typical value and the worst of the four sign-off corners, both "
         f"{run.label}, and the worst of the corner grid ({grid_kind}, {GRID}).")
+    lines += [""]
+    lines += paragraph(
+        "Every bench holds vss on an ideal ground. The project's own rows on the "
+        "common-mode K (above 1) and abs(delta) (below 1) hold only there. A bondwire in "
+        "the ground return takes common-mode K below 1, so vss needs a low-inductance "
+        "ground.")
     titles = {"high": "High range (gsel at vdd)", "low": "Low range (gsel at vss)",
               "both": "Both ranges"}
     for part, rows in ELECTRICAL.items():
@@ -893,6 +899,12 @@ def section_linearity(run, iip3, plot_name):
     lines += [""]
     body = [row_line(run, "p1db_low", "Input P1dB, low range (stretch)", "dBm")]
     lines += simple_table(["Parameter", "Specification", "Typical", "Worst corner"], body)
+    lines += [""]
+    lines += paragraph(
+        "The PDK rates sg13_lv devices to 1.6 V between any two terminals. Near the "
+        "compression point of either range the cascodes exceed that rating, so the "
+        "compression points characterise the circuit and are not a rated input level. No "
+        "rated input level is given until a run of the project's own sets one.")
     lines += [""]
     lines += paragraph(
         f"IIP3 of both ranges is given in the next table on the model at each corner "
@@ -975,6 +987,11 @@ def section_settling(run):
                  f"{with_unit(most, 'dB')}, {corner}"])
     body.append(row_line(run, "cm_ring", "Common-mode ringing 50 ns after a kick", "dB"))
     lines += simple_table(["Parameter", "Specification", "Typical", "Worst corner"], body)
+    lines += [""]
+    lines += paragraph(
+        "The +10 dBm burst takes the cascodes beyond the PDK's 1.6 V rating of sg13_lv "
+        "devices, so the recovery figure characterises the circuit and is not a rated "
+        "input level (section 7).")
     return lines
 
 

@@ -299,6 +299,11 @@ def document(root, result, runs, missing):
     body = [[corner] + [figure(p1db(root, corner, mode)) for mode in RANGES]
             for corner in MODEL_CORNERS]
     lines += list_table(["Corner", "P1dB, high range", "P1dB, low range"], body)
+    lines += [""] + paragraph(
+        "The PDK rates sg13_lv devices to 1.6 V between any two terminals. Near "
+        "the compression point of either range the cascodes exceed that rating, so "
+        "these figures characterise the circuit and are not a rated input level. "
+        "No rated input level is given until a run of the project's own sets one.")
 
     lines += section(5, "Measurement")
     lines += paragraph(

@@ -112,6 +112,16 @@ as follows, from the same run.
 | Least Re of the model's common-mode input impedance, 1 to 100 GHz | at least 0 ohm | 3.01 ohm | 2.96 ohm, slow_cold |
 | Model's tone gain after power-up against its .ac gain | at most 0.2 dB | 0.010 dB | 0.035 dB, slow_hot |
 
+The PDK rates sg13_lv devices to 1.6 V between any two terminals. Near
+either compression point and in the +10 dBm overload case the cascodes
+exceed it, so the compression and overload figures characterise the
+circuit and are not a rated input level. No rated input level is given
+until a run of the project's own sets one.
+
+Every bench holds vss on an ideal ground, and the common-mode K and
+abs(delta) rows hold only there. A bondwire in the ground return takes
+common-mode K below 1, so vss needs a low-inductance ground.
+
 The drawn core has rows of its own in signoff/lna_core.toml, on signoff's
 per-finger rc extraction. Its wiring rows read 0.88 ohm for the worst RF
 path (at most 1 ohm), 0.04 ohm between the halves (at most 0.2 ohm) and
@@ -263,6 +273,7 @@ simulate, on transistors or on the model.
 | Input pad | kit 2 kV ESD diodes to vdd and vss (about 60 fF) and 90 fF of pad metal per side |
 | Mixer load | 200 fF cap_cmim per side to vss and 2 kohm rppd across outp and outn |
 | Supply | through 1 nH and 0.2 ohm, ramped from 0 in 20 ns |
+| Ground | vss on an ideal ground, with no bondwire. The common-mode K and abs(delta) rows hold only there, so vss needs a low-inductance ground. |
 | Reference | 100 uA from a PMOS mirror on its own 1.2 V supply into iref, so iref can rise no higher than that supply |
 | gsel | 0 to vdd through 1 kohm, 100 ps edges |
 
