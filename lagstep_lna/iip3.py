@@ -210,7 +210,7 @@ def section(number, title):
 
 
 def paragraph(text):
-    return textwrap.wrap(text, 72)
+    return textwrap.wrap(text, 72, break_on_hyphens=False)
 
 
 def tones_section(runs):
