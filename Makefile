@@ -178,9 +178,14 @@ $(NETLIST)/lna_bias_loop_%.spice: $(NETLIST)/lna.spice $(NETLIST)/lna_bias.spice
 # Drawn core
 # ----------------------------------------------------------------------------
 # KLayout is held to 4 GB and killed after five minutes, because a PCell
-# parameter given without its unit can make it grow without bound.
+# parameter given without its unit can make it grow without bound. Each run
+# gets a temporary folder of its own: the kit's PCell library writes each
+# module it preprocesses to one fixed name there and deletes it after
+# loading, so runs that share /tmp load one another's half-written modules.
 GDS        := build/gds
-KLAYOUT    := ulimit -v 4000000; KLAYOUT_PATH=$(PDK_ROOT)/ihp-sg13g2/libs.tech/klayout \
+KLAYOUT    := ulimit -v 4000000; mkdir -p build/tmp; \
+              TMPDIR=$$(mktemp -d $(CURDIR)/build/tmp/klayout.XXXXXX) \
+              KLAYOUT_PATH=$(PDK_ROOT)/ihp-sg13g2/libs.tech/klayout \
               timeout -s KILL 300 klayout -zz
 
 .PHONY: core extracted pex m1y png rules

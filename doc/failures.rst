@@ -442,3 +442,12 @@ benches named.
    design, so a fresh machine exited 2 after 11 minutes. It runs the
    extracted core, and the schematic view and the single-range runs accept
    only the rows that cannot hold there.
+
+11.5 Parallel layout builds loaded half-written PCell modules
+   The planted faults of the core build the layout in three copies at
+   once. The kit's PCell library preprocesses a module to one fixed file
+   name in the temporary folder and deletes it after loading, so one build
+   read or lost another's file, and a clean clone failed two fault builds.
+   Four parallel builds failed once in twelve. Each KLayout run now gets a
+   temporary folder of its own, and 24 parallel builds passed with the same
+   GDS.
