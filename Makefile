@@ -183,8 +183,8 @@ $(NETLIST)/lna_bias_loop_%.spice: $(NETLIST)/lna.spice $(NETLIST)/lna_bias.spice
 # module it preprocesses to one fixed name there and deletes it after
 # loading, so runs that share /tmp load one another's half-written modules.
 GDS        := build/gds
-KLAYOUT    := ulimit -v 4000000; mkdir -p build/tmp; \
-              TMPDIR=$$(mktemp -d $(CURDIR)/build/tmp/klayout.XXXXXX) \
+KLAYOUT    := ulimit -v 4000000; mkdir -p $(CURDIR)/build/tmp && \
+              tmp=$$(mktemp -d $(CURDIR)/build/tmp/klayout.XXXXXX) && TMPDIR=$$tmp \
               KLAYOUT_PATH=$(PDK_ROOT)/ihp-sg13g2/libs.tech/klayout \
               timeout -s KILL 300 klayout -zz
 

@@ -449,5 +449,5 @@ benches named.
    name in the temporary folder and deletes it after loading, so one build
    read or lost another's file, and a clean clone failed two fault builds.
    Four parallel builds failed once in twelve. Each KLayout run now gets a
-   temporary folder of its own, and 24 parallel builds passed with the same
-   GDS.
+   temporary folder of its own, and 24 parallel builds passed, each layout
+   equal to a serial build of the earlier Makefile in KLayout's LayoutDiff.

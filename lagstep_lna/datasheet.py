@@ -15,6 +15,7 @@ import numpy as np
 
 from . import noise, sparams
 from .corners import load_config, netlists, read_run, row_labels
+from .iip3 import DEVICE_RATING
 from .tables import MeasureError, read_vectors, spice_number
 
 COMMAND = "make datasheet"
@@ -900,11 +901,7 @@ def section_linearity(run, iip3, plot_name):
     body = [row_line(run, "p1db_low", "Input P1dB, low range (stretch)", "dBm")]
     lines += simple_table(["Parameter", "Specification", "Typical", "Worst corner"], body)
     lines += [""]
-    lines += paragraph(
-        "The PDK rates sg13_lv devices to 1.6 V between any two terminals. Near the "
-        "compression point of either range the cascodes exceed that rating, so the "
-        "compression points characterise the circuit and are not a rated input level. No "
-        "rated input level is given until a run of the project's own sets one.")
+    lines += paragraph(DEVICE_RATING)
     lines += [""]
     lines += paragraph(
         f"IIP3 of both ranges is given in the next table on the model at each corner "

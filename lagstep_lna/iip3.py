@@ -20,6 +20,13 @@ RANGES = {"high": 1, "low": 0}
 LEVELS_DBM = (-40.0, -35.0, -30.0)
 TONES_FILE = "iip3_tones.json"
 COMMAND = "make iip3"
+# The kit's rating of sg13_lv devices against the compression points, said
+# alike here and in the datasheet.
+DEVICE_RATING = (
+    "The PDK rates sg13_lv devices to 1.6 V between any two terminals. Near the "
+    "compression point of either range the cascodes exceed that rating, so the "
+    "compression points characterise the circuit and are not a rated input level. No "
+    "rated input level is given until a run of the project's own sets one.")
 
 
 
@@ -299,11 +306,7 @@ def document(root, result, runs, missing):
     body = [[corner] + [figure(p1db(root, corner, mode)) for mode in RANGES]
             for corner in MODEL_CORNERS]
     lines += list_table(["Corner", "P1dB, high range", "P1dB, low range"], body)
-    lines += [""] + paragraph(
-        "The PDK rates sg13_lv devices to 1.6 V between any two terminals. Near "
-        "the compression point of either range the cascodes exceed that rating, so "
-        "these figures characterise the circuit and are not a rated input level. "
-        "No rated input level is given until a run of the project's own sets one.")
+    lines += [""] + paragraph(DEVICE_RATING)
 
     lines += section(5, "Measurement")
     lines += paragraph(
